@@ -1,0 +1,20 @@
+Sielu channel input-referred noise, high range
+.include lib/channel.sp
+
+vdd vdd 0 {vdd}
+* noise is referred to this source, so the figure is the differential input noise
+vinp ep body dc 0 ac 1
+vinn en body dc 0
+vrange range_drive 0 {vdd}
+vsettle settle_drive 0 0
+
+.control
+set num_threads=1
+op
+noise v(outp,outn) vinp dec 20 1 5k 1
+setplot noise2
+let vn_in_uvrms = inoise_total * 1e6
+echo "vn_in_uvrms = $&vn_in_uvrms"
+print all > noise_terms.txt
+.endc
+.end

@@ -1,0 +1,18 @@
+Sielu channel supply power, high range, no signal
+.include lib/channel.sp
+
+vdd vdd 0 {vdd}
+vinp ep body dc 0
+vinn en body dc 0
+vrange range_drive 0 {vdd}
+vsettle settle_drive 0 0
+
+.control
+set num_threads=1
+tran 10u 10m
+meas tran supply avg i(vdd) from=0 to=10m
+meas tran supply_v avg v(vdd) from=0 to=10m
+let power_uw = -supply * supply_v * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end
