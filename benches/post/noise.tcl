@@ -8,7 +8,7 @@ set blocks {
     xdut logic
 }
 set terms [measure::read_terms [file join $env(SIGNOFF_DIR) noise_terms.txt]]
-set split [measure::noise_split $terms $blocks PSEUDO_PATTERN]
+set split [measure::noise_split $terms $blocks {*.xmr*}]
 foreach {name value} $split {
     puts [format "noise_%s_uv = %.4g" $name [expr {1e6 * $value}]]
 }

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The table holds the findings of the review of the plan, the cases of a second review of the plan, and the faults that the first transistor-level build met. Every entry names the run that covers it. Figures are from the schematic at the typical corner unless a corner is named, from the runs of ``make sim``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - Gate tunnelling current of the ac-coupled input gates lifts the gates above VCMI, sets the high-pass corner and adds shot noise that exceeds the noise row.
+     - blocks noise_high, its stretch and highpass_hot
+     - Gate current is a term of the noise, headroom and high-pass budgets. VCMI moved to the drains' level (see below), which removes the gate-drain part. The noise row stays pending with its attempts.
+     - ac bench: ``gate_p_pa``, ``gate_n_pa``, ``gate_rise_p_mv``, ``gate_rise_n_mv``; noise bench: ``noise_gate_shot_uv``, ``noise_pseudo_shot_uv``
+   * - 2
+     - Flicker noise of a small input pair was under-budgeted.
+     - blocks noise_high
+     - Two unit fingers of 110 um by 2 um a side; the second pair's flicker referred to the input is printed with its block.
+     - noise bench: ``noise_flicker_uv``, ``noise_gain2_uv``
+   * - 3
+     - Headroom was tabulated at the wrong inversion factor, leaving the input pair in triode at the fast corner.
+     - blocks the gain rows at 1.1 V
+     - Unit finger at low inversion; the smallest saturation margin is printed at every gain point.
+     - ac bench: ``sat_signal_min_ut``, ``sat_source_min_ut``
+   * - 4
+     - A fixed or PTAT VCMI cannot serve both process extremes.
+     - blocks the gain rows at slow or fast
+     - VCMI tracks the drains, so the input tail keeps its headroom at every corner.
+     - ac bench: ``tail_headroom_mv``
+   * - 5
+     - The pairs' output conductance was missing from the gain budget.
+     - blocks the gain rows at fast, 85 C
+     - Each pair keeps its drain-source voltage well above saturation.
+     - ac bench: ``sat_signal_min_ut`` and the gain rows at every point
+   * - 6
+     - A settle at every range change stores the signal on Cin.
+     - breaks function for large signals
+     - A range change moves only the range switches; SETTLE is a pin of its own.
+     - tran bench: RANGE falls at a positive input peak, and ``gain_error_db`` covers both ranges
+   * - 7
+     - The pseudo-resistor noise term counted one side for both.
+     - erodes margin
+     - The term is taken from the simulator by device, not from a formula.
+     - noise bench: ``noise_pseudo_shot_uv``
+   * - 8
+     - A high-pass corner below a 1 mHz sweep start would be missed.
+     - blocks model_gain at some corners
+     - The ac sweep starts at 1 uHz. The model extraction is not built yet.
+     - ac bench; model_gain is pending
+   * - 9
+     - The CPU time of the function transient was never estimated.
+     - CI time
+     - The tran bench records its CPU time.
+     - tran bench: ``tran_cpu_s``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The plan capped Cin at 100 pF a side, although gate shot noise falls as 1/Cin and no requirement limits area, so the noise row could be declared out of reach while still reachable.
+     - could give up a reachable binding row
+     - The first recorded attempt sweeps Cin to 1 nF a side together with the pair's fingers, length and current.
+     - ``make attempt-noise``, recorded under doc/attempts/noise_high
+   * - R2
+     - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
+     - can move both gain rows with every row met
+     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB.
+     - own rows ``cmrr_gain_high`` and ``cmrr_gain_low`` (30 samples)
+   * - R3
+     - The start-up row times the current against the last value of the run, so a bias that never starts passes.
+     - a dead part passes the start-up row
+     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it.
+     - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows
+
+Faults met in the first build
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - VCMI from a replica hung from VDD put the gates far above the drains, so gate-drain tunnelling gave a 17 Hz high-pass corner and 43 uVrms at fast, 85 C, and the slow operating point did not converge.
+     - blocks the noise and high-pass rows
+     - VCMI from a tail source unit into four RD segments, at the drains' level.
+     - ac bench: ``gate_rise_p_mv``; note in doc/failures
+   * - B2
+     - ngspice finds no DC operating point with both input gates floating and falls back to a 10 us transient, which leaves the gates unsettled. The high-pass corner and the pseudo-resistor shot noise read high, most at -20 C.
+     - figures that depend on the gates' DC are unreliable
+     - Still open. The midband gain is taken at the peak of the response, and the affected rows are pending with this reason.
+     - note in doc/failures; pending rows of highpass_hot and noise_high
