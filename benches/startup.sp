@@ -6,7 +6,9 @@ vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vinp ep body dc 0
 vinn en body dc 0
 vrange range_drive 0 0
-vsettle settle_drive 0 0
+* the logic holds settle from reset, so it rises with the supply; with the gates tied to VCMI the
+* operating point is a true DC one, where the multiplier is found live
+vsettle settle_drive 0 dc {vdd} pwl(0 0 100u {vdd})
 
 .control
 set num_threads=1

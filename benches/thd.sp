@@ -3,23 +3,27 @@ Sielu channel distortion, low range, 300 mVpp at the output
 
 vdd vdd 0 {vdd}
 .param amplitude=1m
-vinp ep body dc 0 ac 0.5 sin(0 {amplitude/2} 100)
-vinn en body dc 0 ac 0.5 180 sin(0 {-amplitude/2} 100)
+vinp ep body dc 0 sin(0 {amplitude/2} 100)
+vinn en body dc 0 sin(0 {-amplitude/2} 100)
 vrange range_drive 0 0
-vsettle settle_drive 0 0
+* settle is held from power-up, as the logic does after reset, so the operating point is a DC one
+* with the gates on VCMI; it is released at a zero crossing of the input, so no signal is stored on Cin
+vsettle settle_drive 0 pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 
 .control
 set num_threads=1
 
-* first run: input for 150 mV differential peak
-op
-ac lin 1 100 100
-let gain = mag(v(outp,outn))
-let input = 0.15 / gain[0]
+* first run: gain at 1 mV, for an input of 150 mV differential output peak
+tran 20u 20m 0 20u
+let vout = v(outp,outn)
+meas tran high max vout from=10m to=20m
+meas tran low min vout from=10m to=20m
+let input = 0.3e-3 / (high - low)
 alterparam amplitude = $&input
 reset
 
-tran 10u 60m 0 10u
+* 20 us steps give 500 points a period, enough for the ninth harmonic
+tran 20u 30m 0 20u
 let vin = v(ep,en)
 let vout = v(outp,outn)
 wrdata thd_wave.txt vin vout

@@ -1,0 +1,583 @@
+# Noise sweep of the input pair and Cin at the fast corner, schematic, plain ngspice.
+# usage: tclsh doc/attempts/noise_high/sweep.tcl ?work_folder? ?point ...?
+# Netlists and logs go to the work folder (build/attempts/noise_high by default), never to spice/.
+# Named points are run alone, and the table then takes the other points from their earlier results.
+
+set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+if {$argc > 0} {
+    set work [file normalize [lindex $argv 0]]
+} else {
+    set work [file join $root build attempts noise_high]
+}
+set selected [lrange $argv 1 end]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+set kit [file join $env(PDK_ROOT) $env(PDK)]
+set models [file join $kit libs.tech ngspice models]
+
+# points: finger width (um), fingers a device, length (um), devices a side, tail units, Cin cells a side
+set points {
+    base        11 10 2 2 4 16
+    cin300      11 10 2 2 4 48
+    cin1000     11 10 2 2 4 160
+    cin2000     11 10 2 2 4 320
+}
+
+# tt gain and power are run on these points only
+set checks {}
+
+set corners {
+    fast {mos_ff res_bcs cap_bcs hbt_bcs dio_ff 85 1.3}
+    tt   {mos_tt res_typ cap_typ hbt_typ dio_tt 27 1.2}
+}
+
+set charge 1.602176634e-19
+set band_low 1.0
+set band_high 5000.0
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc header {corner} {
+    global corners models
+    lassign [dict get $corners $corner] mos res cap hbt dio temp vdd
+    set text ""
+    append text ".lib $models/cornerMOSlv.lib $mos\n"
+    append text ".lib $models/cornerMOShv.lib $mos\n"
+    append text ".lib $models/cornerRES.lib $res\n"
+    append text ".lib $models/cornerCAP.lib $cap\n"
+    append text ".lib $models/cornerHBT.lib $hbt\n"
+    append text ".lib $models/cornerDIO.lib $dio\n"
+    append text ".include $models/sg13g2_bondpad.lib\n"
+    append text ".option seed=1 reltol=1e-4 abstol=1e-15 rshunt=1e15\n"
+    append text ".temp $temp\n"
+    append text ".param vdd=$vdd\n"
+    return $text
+}
+
+proc kit_cell {name} {
+    global kit
+    set text [read_text [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+    set start [string first ".subckt $name " $text]
+    set stop [string first "\n.ends" $text $start]
+    if {$start < 0 || $stop < 0} {
+        error "sweep: no $name in the standard cell netlist"
+    }
+    return "[string range $text $start [expr {$stop + 5}]]\n"
+}
+
+# fixed blocks and the testbench body without its includes
+proc fixed_cells {} {
+    global root
+    set text ""
+    foreach cell {sielu_rseg11 sielu_bias sielu_gain2 sielu_buffer sielu_core sielu_channel} {
+        append text [read_text [file join $root spice $cell.spice]] \n
+    }
+    append text [kit_cell sg13g2_buf_1] [kit_cell sg13g2_inv_1]
+    return $text
+}
+
+proc bench_body {} {
+    global root
+    set body ""
+    foreach line [split [read_text [file join $root benches lib channel.sp]] \n] {
+        if {![string match -nocase .include* $line]} {
+            append body $line \n
+        }
+    }
+    return $body
+}
+
+# rd and ladder in elements of parallel rseg11 chains, so every value stays whole segments
+proc load_elements {units} {
+    if {$units ni {4 8 16 32}} {
+        error "sweep: $units tail units has no whole-segment rd"
+    }
+    set parallel [expr {$units >= 16 ? $units / 8 : 1}]
+    set rd [expr {$units == 4 ? 2 : 1}]
+    return [list $parallel $rd [expr {8 * $rd}]]
+}
+
+proc element {name a b parallel} {
+    set text ""
+    if {$parallel == 1} {
+        return "$name $a $b VSS sielu_rseg11\n"
+    }
+    for {set k 1} {$k <= $parallel} {incr k} {
+        append text "${name}_$k $a $b VSS sielu_rseg11\n"
+    }
+    return $text
+}
+
+proc ladder_node {side k half tap_at} {
+    if {$k == 0} { return D$side }
+    if {$k == $half} { return MID }
+    if {$k == $tap_at} { return T$side }
+    return [format L%s%02d $side $k]
+}
+
+# drain to MID on the P side, MID back to the drain on the N side, as drawn
+proc ladder {half tap_at parallel} {
+    set text ""
+    for {set k 1} {$k <= $half} {incr k} {
+        append text [element [format XLP%02d $k] [ladder_node P [expr {$k - 1}] $half $tap_at] [ladder_node P $k $half $tap_at] $parallel]
+    }
+    for {set k $half} {$k >= 1} {incr k -1} {
+        append text [element [format XLN%02d $k] [ladder_node N $k $half $tap_at] [ladder_node N [expr {$k - 1}] $half $tap_at] $parallel]
+    }
+    return $text
+}
+
+proc cell_index {k cells} {
+    return [format [expr {$cells < 100 ? "%02d" : "%03d"}] $k]
+}
+
+proc input_variant {finger fingers length devices units cells {flipped 0}} {
+    global root
+    lassign [load_elements $units] parallel rd half
+    set width [expr {$finger * $fingers}]
+    set tap_at [expr {$half - $half / 4}]
+    set done {}
+    set text ""
+    foreach line [split [read_text [file join $root spice sielu_input.spice]] \n] {
+        set group ""
+        if {[regexp {^XC[PN]\d+ } $line]} { set group cin }
+        if {[regexp {^XM[PN][12] } $line]} { set group pair }
+        if {[regexp {^XM[TC][1-4] } $line]} { set group tail }
+        if {[regexp {^XRD[PN]\d } $line]} { set group rd }
+        if {[regexp {^XL[PN]\d+ } $line]} { set group ladder }
+        if {[regexp {^CWI([PN]) (\S+) (\S+) (\S+)p$} $line -> side a b value] && $cells != 16} {
+            # bottom plate load grows with the cmim area
+            append text "CWI$side $a $b [expr {$value * $cells / 16.0}]p\n"
+            continue
+        }
+        if {$group eq ""} {
+            append text $line \n
+            continue
+        }
+        if {$group in $done} continue
+        lappend done $group
+        switch $group {
+            cin {
+                foreach {side gate pin} {P GP INP N GN INN} {
+                    set plates [expr {$flipped ? "$pin $gate" : "$gate $pin"}]
+                    for {set k 1} {$k <= $cells} {incr k} {
+                        append text "XC$side[cell_index $k $cells] $plates cap_cmim w=64.5u l=64.5u\n"
+                    }
+                }
+            }
+            pair {
+                foreach {side drain gate} {P DP GP N DN GN} {
+                    for {set k 1} {$k <= $devices} {incr k} {
+                        append text "XM$side$k $drain $gate TAIL TAIL sg13_lv_pmos w=${width}u l=${length}u ng=$fingers\n"
+                    }
+                }
+            }
+            tail {
+                for {set k 1} {$k <= $units} {incr k} {
+                    append text "XMT$k TM$k VBP VDD VDD sg13_lv_pmos w=20u l=5u ng=2\n"
+                }
+                for {set k 1} {$k <= $units} {incr k} {
+                    append text "XMC$k TAIL VBPC TM$k TM$k sg13_lv_pmos w=20u l=1u ng=2\n"
+                }
+            }
+            rd {
+                foreach side {P N} {
+                    if {$rd == 2} {
+                        append text [element XRD${side}1 D$side RD$side $parallel]
+                        append text [element XRD${side}2 RD$side VSS $parallel]
+                    } else {
+                        append text [element XRD${side}1 D$side VSS $parallel]
+                    }
+                }
+            }
+            ladder {
+                append text [ladder $half $tap_at $parallel]
+            }
+        }
+    }
+    return $text
+}
+
+proc device_names {point} {
+    lassign $point finger fingers length devices
+    set pair {}
+    foreach side {p n} {
+        for {set k 1} {$k <= $devices} {incr k} {
+            lappend pair n.xdut.xcore.xinput.xm$side$k.nsg13_lv_pmos
+        }
+    }
+    set pseudo {}
+    foreach name {xmrp1a xmrp1b xmrp2a xmrp2b xmrn1a xmrn1b xmrn2a xmrn2b} {
+        lappend pseudo n.xdut.xcore.xinput.$name.nsg13_lv_pmos
+    }
+    foreach name {xmsp xmsn} {
+        lappend pseudo n.xdut.xcore.xinput.$name.nsg13_lv_nmos
+    }
+    return [list $pair $pseudo]
+}
+
+# Input-referred power densities, each output term divided by the gain at its own frequency.
+# The pair's igig term is its induced gate noise, so it is counted with the channel.
+proc noise_report {point} {
+    lassign [device_names $point] pair pseudo
+    set text ""
+    append text "noise v(outp,outn) vinp dec 20 1 5k 1\n"
+    append text "let vn_in_uvrms = inoise_total * 1e6\n"
+    append text "echo \"vn_in_uvrms = \$&vn_in_uvrms\"\n"
+    append text "setplot previous\n"
+    append text "let gain_sq = (onoise_spectrum / inoise_spectrum)^2\n"
+    append text "let total_sq = inoise_spectrum^2\n"
+    foreach name {pair_sq gate_sq channel_sq pseudo_sq} {
+        append text "let $name = 0 * total_sq\n"
+    }
+    foreach device $pair {
+        append text "let pair_sq = pair_sq + onoise_$device^2\n"
+        append text "let gate_sq = gate_sq + onoise_${device}_igs^2 + onoise_${device}_igd^2\n"
+        append text "let channel_sq = channel_sq + onoise_${device}_idid^2 + onoise_${device}_ididedge^2 + onoise_${device}_igig^2\n"
+    }
+    foreach device $pseudo {
+        append text "let pseudo_sq = pseudo_sq + onoise_$device^2\n"
+    }
+    foreach name {pair_sq gate_sq channel_sq pseudo_sq} {
+        append text "let $name = $name / gain_sq\n"
+    }
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "wrdata spectra.txt total_sq pair_sq gate_sq channel_sq pseudo_sq\n"
+    return $text
+}
+
+proc sources {} {
+    return "vdd vdd 0 {vdd}\nvinp ep body dc 0 ac 1\nvinn en body dc 0\nvrange range_drive 0 {vdd}\nvsettle settle_drive 0 0\n"
+}
+
+# (a) ngspice's own operating point, which falls back to a transient op
+proc deck_free {name point} {
+    set text "Sielu noise sweep, point $name, ngspice operating point\n"
+    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
+    append text [sources]
+    append text ".control\nset num_threads=1\nop\n"
+    foreach {label node} {gate_p_v gp gate_n_v gn vcmi_v vcmi} {
+        append text "let $label = v(xdut.xcore.xinput.$node)\necho \"$label = \$&$label\"\n"
+    }
+    append text [noise_report $point]
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# The gates are held by a source and swept in 10 mV steps, and the zero of the net gate current
+# is interpolated. Smaller steps make ngspice fall back to its transient op at more points.
+proc deck_probe {name} {
+    set text "Sielu noise sweep, point $name, gate dc probe\n"
+    append text ".include header.sp\n.include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text [sources]
+    append text "vgate xdut.xcore.xinput.gp 0 dc 0.5\n"
+    append text "vtie xdut.xcore.xinput.gp xdut.xcore.xinput.gn dc 0\n"
+    append text ".control\nset num_threads=1\n"
+    append text "save i(vgate) v(xdut.xcore.xinput.vcmi)\n"
+    append text "op\necho \"sweep starts\"\ndc vgate 0.3 0.9 0.01\n"
+    append text "wrdata probe.txt i(vgate)\n"
+    append text "meas dc gate_dc_v when i(vgate)=0 cross=1\n"
+    append text "meas dc vcmi_v find v(xdut.xcore.xinput.vcmi) when i(vgate)=0 cross=1\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# (c) the gates held at the probed dc point by 1e12 H, which is open at 1 Hz against Cin
+proc deck_held {name point gate} {
+    set cell xcp[cell_index 1 [lindex $point 5]]
+    set text "Sielu noise sweep, point $name, gates held at their dc point\n"
+    append text ".include header.sp\n.include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text [sources]
+    append text "vhold hold 0 dc $gate\n"
+    append text "lholdp hold xdut.xcore.xinput.gp 1e12\n"
+    append text "lholdn hold xdut.xcore.xinput.gn 1e12\n"
+    append text ".control\nset num_threads=1\nop\n"
+    append text "let held_pa = i(vhold) * 1e12\necho \"held_pa = \$&held_pa\"\n"
+    append text "let supply_ua = -i(vdd) * 1e6\necho \"supply_ua = \$&supply_ua\"\n"
+    append text "let cell_pf = @c.xdut.xcore.xinput.$cell.c1\[capacitance\] * 1e12\necho \"cell_pf = \$&cell_pf\"\n"
+    set device n.xdut.xcore.xinput.xmp1.nsg13_lv_pmos
+    append text "let pair_ids_ua = @$device\[ids\] * 1e6\necho \"pair_ids_ua = \$&pair_ids_ua\"\n"
+    append text "let pair_gm_ratio = @$device\[gm\] * v(ut) / @$device\[ids\]\necho \"pair_gm_ratio = \$&pair_gm_ratio\"\n"
+    append text "let pair_margin_ut = (@$device\[vds\] - @$device\[vdss\]) / v(ut)\necho \"pair_margin_ut = \$&pair_margin_ut\"\n"
+    append text "let pair_cgg_pf = @$device\[cgg\] * 1e12\necho \"pair_cgg_pf = \$&pair_cgg_pf\"\n"
+    lassign [device_names $point] pair pseudo
+    set terms {}
+    foreach device $pair {
+        foreach parameter {igs igd igb} {
+            lappend terms "abs(@$device\[$parameter\])"
+        }
+    }
+    append text "let gate_pa = ([join $terms { + }]) * 0.5e12\necho \"gate_pa = \$&gate_pa\"\n"
+    set terms {}
+    foreach device [lrange $pseudo 0 7] {
+        lappend terms "abs(@$device\[ids\])"
+    }
+    append text "let pseudo_pa = ([join $terms { + }]) * 0.5e12\necho \"pseudo_pa = \$&pseudo_pa\"\n"
+    append text [noise_report $point]
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# tt gain of the high range, peak of the response as in the ac bench
+proc deck_gain {name} {
+    set text "Sielu noise sweep, point $name, gain at tt\n"
+    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
+    append text "vdd vdd 0 {vdd}\nvinp ep body dc 0 ac 0.5\nvinn en body dc 0 ac 0.5 180\n"
+    append text "vrange range_drive 0 {vdd}\nvsettle settle_drive 0 0\n"
+    append text ".control\nset num_threads=1\nop\n"
+    append text "ac dec 20 1u 1meg\n"
+    append text "let response = db(v(outp) - v(outn))\n"
+    append text "meas ac gain_high_db max response\n"
+    append text "let cut = gain_high_db - 3\n"
+    append text "meas ac f3db_high_hz when response=cut fall=last\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# tt supply power, as the power bench
+proc deck_power {name} {
+    global root
+    set text "Sielu noise sweep, point $name, power at tt\n"
+    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
+    set body [read_text [file join $root benches power.sp]]
+    append text [string range $body [string first "vdd vdd" $body] end]
+    return $text
+}
+
+proc run_deck {folder deck text} {
+    write_text [file join $folder $deck.sp] $text
+    set log [file join $folder $deck.log]
+    # ngspice reads the kit's .spiceinit from its working folder
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck.sp > $log 2>@1}
+    cd $here
+    set output [read_text $log]
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    dict set values transient_op [regexp {Transient op started} $output]
+    set sweep [string first "sweep starts" $output]
+    dict set values transient_sweep [expr {$sweep >= 0 && [string first "Transient op started" $output $sweep] >= 0}]
+    return $values
+}
+
+proc need {values names deck} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "sweep: $deck gave no $name"
+        }
+    }
+}
+
+# columns of a wrdata file with a header line
+proc read_spectra {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        foreach name $names value [regexp -all -inline {\S+} $line] {
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# integral of a power density over the band, exact for a power law between samples
+proc band_power {freqs values} {
+    set sum 0.0
+    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
+        set f1 [lindex $freqs $k]
+        set f2 [lindex $freqs $k+1]
+        set y1 [expr {max([lindex $values $k], 0.0)}]
+        set y2 [expr {max([lindex $values $k+1], 0.0)}]
+        if {$y1 <= 0.0 || $y2 <= 0.0} {
+            set sum [expr {$sum + 0.5 * ($y1 + $y2) * ($f2 - $f1)}]
+            continue
+        }
+        set slope [expr {log($y2 / $y1) / log($f2 / $f1)}]
+        if {abs($slope + 1.0) < 1e-6} {
+            set sum [expr {$sum + $y1 * $f1 * log($f2 / $f1)}]
+        } else {
+            set sum [expr {$sum + $y1 * $f1 / ($slope + 1.0) * (pow($f2 / $f1, $slope + 1.0) - 1.0)}]
+        }
+    }
+    return $sum
+}
+
+# gate, pseudo-resistor, pair flicker, pair channel and the rest, in uVrms, scaled to ngspice's total
+proc split_terms {folder total_uv} {
+    set columns [read_spectra [file join $folder spectra.txt]]
+    set freqs [dict get $columns frequency]
+    foreach name {total_sq pair_sq gate_sq channel_sq pseudo_sq} {
+        set power($name) [band_power $freqs [dict get $columns $name]]
+    }
+    set flicker [expr {max($power(pair_sq) - $power(gate_sq) - $power(channel_sq), 0.0)}]
+    set rest [expr {max($power(total_sq) - $power(pair_sq) - $power(pseudo_sq), 0.0)}]
+    set scale [expr {$total_uv / (1e6 * sqrt($power(total_sq)))}]
+    set result [dict create]
+    foreach {name value} [list gate $power(gate_sq) pseudo $power(pseudo_sq) flicker $flicker \
+            channel $power(channel_sq) rest $rest] {
+        dict set result $name [expr {1e6 * sqrt($value) * $scale}]
+    }
+    return $result
+}
+
+proc prepare {folder corner point} {
+    file mkdir $folder
+    global kit
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    write_text [file join $folder header.sp] [header $corner]
+    write_text [file join $folder cells.sp] [fixed_cells]
+    write_text [file join $folder bench.sp] [bench_body]
+    write_text [file join $folder input.sp] [input_variant {*}$point]
+
+    # The kit's cmim puts its 55 mohm series resistor on the top plate. Hundreds of them on the
+    # gate node leave picoamperes of rounding error in the dc gate current, so the probe and held
+    # decks turn the cells over, which is the same series branch in every analysis.
+    write_text [file join $folder input_flipped.sp] [input_variant {*}$point 1]
+}
+
+proc run_point {name point} {
+    global work charge band_low band_high
+    set folder [file join $work $name]
+    prepare $folder fast $point
+    lassign $point finger fingers length devices units cells
+
+    set free [run_deck $folder free [deck_free $name $point]]
+    need $free {vn_in_uvrms gate_p_v vcmi_v} "$name free"
+    set result [dict create point $point free_uv [dict get $free vn_in_uvrms] \
+        free_gate_v [dict get $free gate_p_v] free_transient [dict get $free transient_op]]
+    dict set result free_split [split_terms $folder [dict get $free vn_in_uvrms]]
+
+    set probe [run_deck $folder probe [deck_probe $name]]
+    need $probe {gate_dc_v vcmi_v} "$name probe"
+    set previous ""
+    foreach current [read_spectra_plain [file join $folder probe.txt]] {
+        if {$previous ne "" && $current >= $previous} {
+            error "sweep: $name net gate current is not monotonic in the probe sweep"
+        }
+        set previous $current
+    }
+    set gate [dict get $probe gate_dc_v]
+    dict set result gate_dc_v $gate
+    dict set result vcmi_v [dict get $probe vcmi_v]
+    dict set result probe_transient [dict get $probe transient_sweep]
+
+    set held [run_deck $folder held [deck_held $name $point $gate]]
+    need $held {vn_in_uvrms held_pa supply_ua cell_pf pair_ids_ua pair_gm_ratio pair_margin_ut pair_cgg_pf gate_pa pseudo_pa} "$name held"
+    if {[dict get $held transient_op]} {
+        error "sweep: $name held op fell back to a transient op"
+    }
+
+    # A transient op inside the probe sweep can bend the interpolated zero, so the held op must
+    # carry almost none of the gate current to count as the dc point.
+    if {abs([dict get $held held_pa]) > 0.05 * [dict get $held gate_pa]} {
+        error "sweep: $name gates are [dict get $held held_pa] pA from their dc point"
+    }
+    set shot [expr {2e-12 * ([dict get $held gate_pa] + [dict get $held pseudo_pa])}]
+    set cin [expr {$cells * [dict get $held cell_pf] * 1e-12}]
+    set shot_uv [expr {1e6 * sqrt(2 * $charge * $shot * (1.0 / $band_low - 1.0 / $band_high)) / (2 * acos(-1) * $cin)}]
+    set held_split [split_terms $folder [dict get $held vn_in_uvrms]]
+    set estimate [expr {sqrt($shot_uv ** 2 + [dict get $held_split flicker] ** 2 \
+        + [dict get $held_split channel] ** 2 + [dict get $held_split rest] ** 2)}]
+    foreach key {held_pa supply_ua pair_ids_ua pair_gm_ratio pair_margin_ut pair_cgg_pf gate_pa pseudo_pa} {
+        dict set result $key [dict get $held $key]
+    }
+    dict set result cin_pf [expr {1e12 * $cin}]
+    dict set result shot_uv $shot_uv
+    dict set result estimate_uv $estimate
+    dict set result held_uv [dict get $held vn_in_uvrms]
+    dict set result held_split $held_split
+    return $result
+}
+
+proc read_spectra_plain {path} {
+    set values {}
+    foreach line [split [string trim [read_text $path]] \n] {
+        lappend values [lindex [regexp -all -inline {\S+} $line] 1]
+    }
+    return $values
+}
+
+proc run_checks {name point} {
+    global work
+    set folder [file join $work $name tt]
+    prepare $folder tt $point
+    set gain [run_deck $folder gain [deck_gain $name]]
+    need $gain {gain_high_db f3db_high_hz} "$name gain"
+    set power [run_deck $folder power [deck_power $name]]
+    need $power {power_uw} "$name power"
+    return [list [dict get $gain gain_high_db] [dict get $gain f3db_high_hz] [dict get $power power_uw]]
+}
+
+proc table {rows} {
+    set text "| point | unit W/L (um) | units a side | tail units | Cin (pF) | Vg - VCMI (mV) | Ig, Ipseudo a side (pA) | (a) | (b) | (c) | gate | pseudo | flicker | channel | rest | supply, fast (uA) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        lassign [dict get $row point] finger fingers length devices units cells
+        set held [dict get $row held_split]
+        append text [format "| %s | %g/%g | %d | %d | %.0f | %.0f | %.0f, %.0f | %.1f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.1f |\n" \
+            [dict get $row name] [expr {$finger * $fingers}] $length $devices $units [dict get $row cin_pf] \
+            [expr {1e3 * ([dict get $row gate_dc_v] - [dict get $row vcmi_v])}] \
+            [dict get $row gate_pa] [dict get $row pseudo_pa] \
+            [dict get $row free_uv] [dict get $row estimate_uv] [dict get $row held_uv] \
+            [dict get $held gate] [dict get $held pseudo] [dict get $held flicker] [dict get $held channel] [dict get $held rest] \
+            [dict get $row supply_ua]]
+    }
+    return $text
+}
+
+file mkdir $work
+set rows {}
+foreach {name finger fingers length devices units cells} $points {
+    set point [list $finger $fingers $length $devices $units $cells]
+    set saved [file join $work $name result.txt]
+    if {[llength $selected] && $name ni $selected} {
+        if {![file exists $saved]} continue
+        set result [string trim [read_text $saved]]
+        if {[dict get $result point] ne $point} {
+            error "sweep: $saved holds another point, run $name again"
+        }
+        lappend rows $result
+        continue
+    }
+    puts "point $name: $point"
+    set result [run_point $name $point]
+    dict set result name $name
+    if {$name in $checks} {
+        dict set result tt [run_checks $name $point]
+    }
+    lappend rows $result
+    write_text $saved "$result\n"
+}
+
+set text [table $rows]
+foreach row $rows {
+    if {[dict exists $row tt]} {
+        lassign [dict get $row tt] gain f3db power
+        append text [format "\n%s at tt, 1.2 V, 27 C: gain_high %.2f dB, f3db_high %.0f Hz, power %.1f uW\n" [dict get $row name] $gain $f3db $power]
+    }
+}
+write_text [file join $work results.md] $text
+puts $text
