@@ -10,6 +10,10 @@ vsettle settle_drive 0 0
 .control
 set num_threads=1
 
+* Newton may find no DC point with both gates floating, so the fallback transient runs 1 ms,
+* long enough for the bias to start at the slow corner
+optran 1 1 1 1u 1m 0
+
 * operating point, high range
 op
 let ut = v(ut)

@@ -11,45 +11,47 @@ vsettle settle_drive 0 0
 .control
 set num_threads=1
 
-* high range
+* Newton may find no DC point with both gates floating, so the fallback transient runs 1 ms,
+* long enough for the bias to start at the slow corner
+optran 1 1 1 1u 1m 0
+
+* high range: plots op1, ac1 (differential), ac2 (common mode)
 op
 let offset_high_mv = (v(outp) - v(outn)) * 1e3
-ac lin 2 50 100
+echo "offset_high_mv = $&offset_high_mv"
+ac lin 3 50 150
 let differential = mag(v(outp,outn))
-let adm_high = differential[0]
 let gain_high_db = 20 * log10(differential[1])
+echo "gain_high_db = $&gain_high_db"
 alterparam dm=0
 alterparam cm=1
 reset
-ac lin 2 50 100
+ac lin 3 50 150
 let common = mag(v(outp,outn))
-let cmrr_high_db = 20 * log10(adm_high / common[0])
+let cmrr_high_db = 20 * log10(ac1.differential[0] / common[0])
+echo "cmrr_high_db = $&cmrr_high_db"
 
-* low range
+* low range: plots op2, ac3 (differential), ac4 (common mode)
 alterparam range_level=0
 alterparam dm=1
 alterparam cm=0
 reset
 op
 let offset_low_mv = (v(outp) - v(outn)) * 1e3
-ac lin 2 50 100
+echo "offset_low_mv = $&offset_low_mv"
+ac lin 3 50 150
 let differential = mag(v(outp,outn))
-let adm_low = differential[0]
 let gain_low_db = 20 * log10(differential[1])
+echo "gain_low_db = $&gain_low_db"
 alterparam dm=0
 alterparam cm=1
 reset
-ac lin 2 50 100
+ac lin 3 50 150
 let common = mag(v(outp,outn))
-let cmrr_low_db = 20 * log10(adm_low / common[0])
-
-let cmrr_db = min(cmrr_high_db, cmrr_low_db)
-echo "offset_high_mv = $&offset_high_mv"
-echo "offset_low_mv = $&offset_low_mv"
-echo "gain_high_db = $&gain_high_db"
-echo "gain_low_db = $&gain_low_db"
-echo "cmrr_high_db = $&cmrr_high_db"
+let cmrr_low_db = 20 * log10(ac3.differential[0] / common[0])
 echo "cmrr_low_db = $&cmrr_low_db"
+
+let cmrr_db = min(ac2.cmrr_high_db, cmrr_low_db)
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

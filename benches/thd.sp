@@ -13,12 +13,15 @@ vsettle settle_drive 0 pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 .control
 set num_threads=1
 
-* first run: gain at 1 mV, for an input of 150 mV differential output peak
+* first run: fundamental of the output at 1 mV, for an input of 150 mV differential output peak
 tran 20u 20m 0 20u
-let vout = v(outp,outn)
-meas tran high max vout from=10m to=20m
-meas tran low min vout from=10m to=20m
-let input = 0.3e-3 / (high - low)
+let phase = 2 * pi * 100 * time
+let vout_sine = v(outp,outn) * sin(phase)
+let vout_cosine = v(outp,outn) * cos(phase)
+meas tran sine_part integ vout_sine from=10m to=20m
+meas tran cosine_part integ vout_cosine from=10m to=20m
+let peak = 2 * sqrt(sine_part^2 + cosine_part^2) / 10m
+let input = 1e-3 * 0.15 / peak
 alterparam amplitude = $&input
 reset
 

@@ -23,10 +23,21 @@ set points {
     cin300      11 10 2 2 4 48
     cin1000     11 10 2 2 4 160
     cin2000     11 10 2 2 4 320
+    l4          11 10 4 2 4 160
+    s2          11 20 4 2 4 160
+    s3          11 30 6 2 4 160
+    s2u8        11 20 4 2 8 160
+    s2u16       11 20 4 2 16 160
+    l4u16c2     11 10 4 2 16 320
+    s2u16c2     11 20 4 2 16 320
+    s2c15       11 20 4 2 4 240
+    s2c2        11 20 4 2 4 320
+    s2u8c2      11 20 4 2 8 320
+    s2l6c2      11 20 6 2 4 320
 }
 
 # tt gain and power are run on these points only
-set checks {}
+set checks {base s2c2}
 
 set corners {
     fast {mos_ff res_bcs cap_bcs hbt_bcs dio_ff 85 1.3}
@@ -282,7 +293,8 @@ proc deck_free {name point} {
 # is interpolated. Smaller steps make ngspice fall back to its transient op at more points.
 proc deck_probe {name} {
     set text "Sielu noise sweep, point $name, gate dc probe\n"
-    append text ".include header.sp\n.include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text ".include header.sp\n.option abstol=1e-12\n"
+    append text ".include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
     append text [sources]
     append text "vgate xdut.xcore.xinput.gp 0 dc 0.5\n"
     append text "vtie xdut.xcore.xinput.gp xdut.xcore.xinput.gn dc 0\n"
@@ -296,11 +308,14 @@ proc deck_probe {name} {
     return $text
 }
 
-# (c) the gates held at the probed dc point by 1e12 H, which is open at 1 Hz against Cin
+# (c) the gates held at the probed dc point by 1e12 H, which is open at 1 Hz against Cin.
+# Newton does not converge at some points with abstol=1e-15, and the gate currents it has to
+# resolve are hundreds of picoamperes, so the probe and this deck run at 1e-12.
 proc deck_held {name point gate} {
     set cell xcp[cell_index 1 [lindex $point 5]]
     set text "Sielu noise sweep, point $name, gates held at their dc point\n"
-    append text ".include header.sp\n.include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text ".include header.sp\n.option abstol=1e-12\n"
+    append text ".include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
     append text [sources]
     append text "vhold hold 0 dc $gate\n"
     append text "lholdp hold xdut.xcore.xinput.gp 1e12\n"

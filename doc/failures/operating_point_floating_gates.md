@@ -17,4 +17,18 @@ Runs made on the bias and input stage alone, with the kit's tt models at -20 C:
 
 With the gates held by sources the net current into a gate is 9.8 pA at 0.471 V and -3.9 pA at 0.50 V, so the DC point lies near 0.49 V at that corner.
 
-Fix so far: `rshunt=1e15` lets every transient operating point finish, the ac bench takes the midband gain at the peak of the response so that an unsettled high-pass corner cannot pull it down, and the gate-dependent figures (high-pass corner, gate rise, pseudo-resistor shot noise) are marked in the results as coming from the transient operating point. A true DC operating point of the floating gates is still open.
+The transient operating point ramps every source from zero, and the gates follow the electrodes' level (VDD/2 at the body) through Cin, which is why they end near 0.62 V rather than near VCMI.
+
+A longer pseudo-transient in place of the operating point (`optran 0 0 0 1m 5 10m`, 5 s in 1 ms steps, default abstol) was tried on the whole channel at three points:
+
+| point | result |
+|---|---|
+| tt, 1.3 V, -20 C | gates at 0.4946 V, matching the held-gate estimate above, 16 s of CPU |
+| slow, 1.1 V, -20 C | finishes, but the gates still differ by 105 uV (12 mV at the output), so the differential mode is not settled |
+| fast, 1.3 V, 85 C | fails with timestep too small in the bias core, also with 2 ms steps |
+
+It is not used, because it fails at one corner and costs 16 s for every operating point of every bench.
+
+An abstol of 1e-15, set earlier in the hope of a DC solution, made every transient take steps near 0.1 us with about 50 Newton iterations each (100 us of the channel took 5 minutes of CPU). The default abstol is used again, and the transient benches hold SETTLE from power-up and release it 5 ms in, at a zero crossing of the input, as the control logic does after reset. Their operating point is then a true DC one with the gates on VCMI, and 35 ms of the channel take about 5 s.
+
+Fix so far: `rshunt=1e15` lets every transient operating point finish, the ac bench takes the midband gain at the peak of the response so that an unsettled high-pass corner cannot pull it down, and the gate-dependent figures (high-pass corner, gate rise, pseudo-resistor shot noise) are marked in the results as coming from the transient operating point. A true DC operating point of the floating gates is still open. A pseudo-resistor biased to a set conductance near 0.3 nS (0.5 Hz with 100 pF) would fix the high-pass corner by design and give the node a conductance that Newton iteration can solve; its noise trades against the shot noise it replaces, so it belongs to the noise attempts.
