@@ -81,13 +81,13 @@ Second review of the plan
    * - R2
      - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
      - can move both gain rows with every row met
-     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB.
+     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB. They fail at tt (6 of 30 samples below 39 dB, worst 21.6 dB, offsets up to 338 mV), but those samples sit at the fallback operating point (B2), so the size of the case at DC is still open and listed.
      - own rows ``cmrr_gain_high`` and ``cmrr_gain_low`` (30 samples)
    * - R3
      - The start-up row times the current against the last value of the run, so a bias that never starts passes.
      - a dead part passes the start-up row
-     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it.
-     - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows
+     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it. The drop across R reads 2.53 UT to 2.63 UT at all six start-up points, and every ramp ends at the live value.
+     - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows ``startup_live_bias`` and ``startup_reached``
 
 Faults met in the first build
 -----------------------------
@@ -109,5 +109,15 @@ Faults met in the first build
    * - B2
      - ngspice finds no DC operating point with both input gates floating and falls back to a 10 us transient, which leaves the gates unsettled. The high-pass corner and the pseudo-resistor shot noise read high, most at -20 C.
      - figures that depend on the gates' DC are unreliable
-     - Still open. The midband gain is taken at the peak of the response, and the affected rows are pending with this reason.
-     - note in doc/failures; pending rows of highpass_hot and noise_high
+     - Still open. The transient benches hold SETTLE from power-up and release it at 5 ms, so their operating point is a DC one. The ac bench takes the midband gain at the peak of the response, and the affected rows are pending with this reason.
+     - note in doc/failures; pending rows of noise_high and cmrr
+   * - B3
+     - The fallback operating point ramps the supplies for 10 us, and the bias needs about 50 us to start at slow, -20 C, so the ac bench read -92 dB there.
+     - voids the gain rows at slow, -20 C
+     - The benches that need an operating point with floating gates let the fallback run 1 ms.
+     - ac bench at slow, gain rows; note in doc/failures
+   * - B4
+     - The second pair's gate and drains sit at one level, so at fast, 85 C it has 1.6 UT of margin and compresses at 300 mVpp.
+     - blocks thd_low at fast, 85 C (2.15 %)
+     - Not made yet. A different gain split or a level shift between the stages is needed; listed for the corners step.
+     - thd bench, own row ``thd_swing``; note in doc/failures

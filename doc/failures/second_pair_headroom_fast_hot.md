@@ -1,0 +1,7 @@
+# Second pair headroom at fast, 85 C
+
+At the fast corner and 85 C the low range gave 2.15 % THD at 300 mVpp, against the specification's 1 %, and the output swing of the distortion run came out at 0.286 V for an input sized from the gain at 1 mV (run `signoff sim signoff/sielu.toml thd --corner fast`, schematic). The other corners and temperatures stay between 0.32 % and 0.70 %.
+
+Cause: the second pair's gate is driven from the first stage's drains and its own drains carry the same current density into the same rppd length, so gate and drain sit at one level (0.449 V there). The source-drain voltage then equals the source-gate voltage, which in weak inversion at fast, 85 C is only 172 mV, 1.6 UT above the saturation voltage (ac bench `sat_signal_min_ut`, operating point of sielu_gain2 XMP and XMN). A 75 mV drain swing takes the device out of saturation, so the gain compresses and the output is asymmetric.
+
+Fix: not made yet. The drop across each load is set by its stage's gain (I RD = A n UT in weak inversion), so resizing RD2 and its current at the same gain does not move the drains. The second pair's drains must sit below its gate, by a different gain split between the stages (more in the first) or a level shift between them. It is listed for the corners step.
