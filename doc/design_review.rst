@@ -81,7 +81,7 @@ Second review of the plan
    * - R2
      - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
      - can move both gain rows with every row met
-     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB. They fail at tt (6 of 30 samples below 39 dB, worst 21.6 dB, offsets up to 338 mV), but those samples sit at the fallback operating point (B2), so the size of the case at DC is still open and listed.
+     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB. The bench lets the gates settle to their DC level through the pseudo-resistors in a 1.7 s transient before it measures, because an operating point of ngspice does not reach that level (B2). At tt the 30 samples give output offsets of 24.7 mV per sigma (largest 55.6 mV) in the high range, within about 15 mV of numerical spread between time steps, so the second pair stays linear, and every sample's gain lies within 39.82 dB to 40.62 dB and 27.82 dB to 28.63 dB. The case does not occur with the present pseudo-resistors, and the rows will catch it if they change.
      - own rows ``cmrr_gain_high`` and ``cmrr_gain_low`` (30 samples)
    * - R3
      - The start-up row times the current against the last value of the run, so a bias that never starts passes.
@@ -109,8 +109,8 @@ Faults met in the first build
    * - B2
      - ngspice finds no DC operating point with both input gates floating and falls back to a 10 us transient, which leaves the gates unsettled. The high-pass corner and the pseudo-resistor shot noise read high, most at -20 C.
      - figures that depend on the gates' DC are unreliable
-     - Still open. The transient benches hold SETTLE from power-up and release it at 5 ms, so their operating point is a DC one. The ac bench takes the midband gain at the peak of the response, and the affected rows are pending with this reason.
-     - note in doc/failures; pending rows of noise_high and cmrr
+     - Still open for the ac and noise benches, which take the midband gain at the peak of the response and list the affected rows. The transient benches hold SETTLE from power-up and release it at 5 ms, so their operating point is a DC one, and the cmrr bench runs 1.5 s after that release so that the gates reach their DC level.
+     - note in doc/failures; pending row of noise_high
    * - B3
      - The fallback operating point ramps the supplies for 10 us, and the bias needs about 50 us to start at slow, -20 C, so the ac bench read -92 dB there.
      - voids the gain rows at slow, -20 C
@@ -118,6 +118,11 @@ Faults met in the first build
      - ac bench at slow, gain rows; note in doc/failures
    * - B4
      - The second pair's gate and drains sit at one level, so at fast, 85 C it has 1.6 UT of margin and compresses at 300 mVpp.
-     - blocks thd_low at fast, 85 C (2.15 %)
-     - Not made yet. A different gain split or a level shift between the stages is needed; listed for the corners step.
+     - blocks thd_low at fast, 85 C (2.15 %, then 1.42 % after B5)
+     - Partly made. A different gain split or a level shift between the stages is needed; listed for the corners step.
      - thd bench, own row ``thd_swing``; note in doc/failures
+   * - B5
+     - Both ranges came out 0.6 dB above their targets, so one of 30 mismatch samples read 41.007 dB.
+     - blocks gain_high under mismatch
+     - RD2 shortened from 44 to 42 segments, which centres both ranges (40.20 dB to 40.30 dB and 28.16 dB to 28.25 dB at tt).
+     - ac bench, own rows ``cmrr_gain_high`` and ``cmrr_gain_low``; note in doc/failures

@@ -32,3 +32,5 @@ It is not used, because it fails at one corner and costs 16 s for every operatin
 An abstol of 1e-15, set earlier in the hope of a DC solution, made every transient take steps near 0.1 us with about 50 Newton iterations each (100 us of the channel took 5 minutes of CPU). The default abstol is used again, and the transient benches hold SETTLE from power-up and release it 5 ms in, at a zero crossing of the input, as the control logic does after reset. Their operating point is then a true DC one with the gates on VCMI, and 35 ms of the channel take about 5 s.
 
 Fix so far: `rshunt=1e15` lets every transient operating point finish, the ac bench takes the midband gain at the peak of the response so that an unsettled high-pass corner cannot pull it down, and the gate-dependent figures (high-pass corner, gate rise, pseudo-resistor shot noise) are marked in the results as coming from the transient operating point. A true DC operating point of the floating gates is still open. A pseudo-resistor biased to a set conductance near 0.3 nS (0.5 Hz with 100 pF) would fix the high-pass corner by design and give the node a conductance that Newton iteration can solve; its noise trades against the shot noise it replaces, so it belongs to the noise attempts.
+
+The cmrr bench reaches the DC level in the other way: it holds SETTLE, releases it at 1 ms and runs 1.5 s before its tones start. At tt, 27 C the gates climb from VCMI (0.366 V) to 0.4997 V with a time constant near 0.3 s and are within 1 mV of it after 1 s. The differential mode settles more slowly, and its value depends on the time step: one mismatch sample ended with output offsets of 16.7 mV, 25.8 mV and 31.9 mV at maximum steps of 2 ms, 0.1 ms and 0.2 ms, and its CMRR read 57.3 dB at 2 ms against 69.8 dB to 72.8 dB at 0.2 ms and below. The bench uses 0.2 ms.

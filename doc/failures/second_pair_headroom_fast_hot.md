@@ -4,4 +4,4 @@ At the fast corner and 85 C the low range gave 2.15 % THD at 300 mVpp, against t
 
 Cause: the second pair's gate is driven from the first stage's drains and its own drains carry the same current density into the same rppd length, so gate and drain sit at one level (0.449 V there). The source-drain voltage then equals the source-gate voltage, which in weak inversion at fast, 85 C is only 172 mV, 1.6 UT above the saturation voltage (ac bench `sat_signal_min_ut`, operating point of sielu_gain2 XMP and XMN). A 75 mV drain swing takes the device out of saturation, so the gain compresses and the output is asymmetric.
 
-Fix: not made yet. The drop across each load is set by its stage's gain (I RD = A n UT in weak inversion), so resizing RD2 and its current at the same gain does not move the drains. The second pair's drains must sit below its gate, by a different gain split between the stages (more in the first) or a level shift between them. It is listed for the corners step.
+Fix: RD2 is now two segments shorter (see the note on gain centring), which lowers the drains by about 20 mV and brought the distortion to 1.42 % and the swing to 0.292 V. The row is still missed. The drop across each load is set by its stage's gain (I RD = A n UT in weak inversion), so resizing RD2 and its current at the same gain does not move the drains. The rest needs the second pair's drains further below its gate, by a different gain split between the stages (more in the first) or a level shift between them. It is listed for the corners step.
