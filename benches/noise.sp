@@ -16,9 +16,14 @@ set num_threads=1
 optran 1 1 1 1u 1m 0
 op
 noise v(outp,outn) vinp dec 20 1 5k 1
+
+* spectra of every term, for the split by kind and block
+setplot noise1
+set filetype=ascii
+write noise_spectra.raw
+
 setplot noise2
 let vn_in_uvrms = inoise_total * 1e6
 echo "vn_in_uvrms = $&vn_in_uvrms"
-print all > noise_terms.txt
 .endc
 .end

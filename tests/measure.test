@@ -118,30 +118,74 @@ test settle-never {a record that ends away from the final value fails} -body {
 # noise by kind and block
 set blocks {xdut.xcore.xbias bias xdut.xcore.xinput input xdut.xgain2 gain2 xdut.xbuffer buffer xdut logic}
 
-test noise-kinds {output terms split by kind, scaled to the input} -body {
-    set split [measure::noise_split [measure::read_terms [file join $cases noise_terms.txt]] $blocks *.xpseudo*]
+test noise-kinds {terms referred at their own frequency and split by kind} -body {
+    set split [measure::noise_split [measure::read_raw [file join $cases noise_spectra.raw]] $blocks *.xpseudo*]
     set result {}
-    foreach kind {flicker thermal gate_shot pseudo_shot} {
+    foreach kind {flicker thermal gate_shot pseudo_shot total} {
         lappend result $kind [format %.3f [expr {1e6 * [dict get $split $kind]}]]
     }
     set result
-} -result {flicker 1.200 thermal 0.671 gate_shot 0.900 pseudo_shot 1.200}
+} -result {flicker 1.732 thermal 2.121 gate_shot 1.225 pseudo_shot 1.414 total 3.245}
 
-test noise-blocks {output terms split by block, bench resistors as electrodes} -body {
-    set split [measure::noise_split [measure::read_terms [file join $cases noise_terms.txt]] $blocks *.xpseudo*]
+test noise-blocks {terms split by block, device totals skipped, bench resistors as electrodes} -body {
+    set split [measure::noise_split [measure::read_raw [file join $cases noise_spectra.raw]] $blocks *.xpseudo*]
     set result {}
     foreach block {input gain2 electrodes bias} {
         lappend result $block [format %.3f [expr {1e6 * [dict get $split $block]}]]
     }
     set result
-} -result {input 1.985 gain2 0.400 electrodes 0.200 bias 0.000}
+} -result {input 2.915 gain2 0.707 electrodes 1.414 bias 0.000}
+
+test integrate-flicker {1/f from 1 Hz to 10 Hz integrates to ln 10} -body {
+    format %.6f [measure::integrate_power {1 10} {1.0 0.1}]
+} -result 2.302585
+
+test integrate-steep {1/f2 from 1 Hz to 2 Hz integrates to 0.5, not to the straight line's 0.625} -body {
+    format %.6f [measure::integrate_power {1 2} {1.0 0.25}]
+} -result 0.500000
+
+test integrate-zero-end {a step with a zero end is a straight line} -body {
+    format %.3f [measure::integrate_power {1 3} {0.0 2.0}]
+} -result 2.000
+
+test integrate-falling-frequency {frequencies that do not rise fail} -body {
+    measure::integrate_power {2 1} {1.0 1.0}
+} -returnCodes error -match glob -result {*must rise*}
 
 test noise-garbled {a value that is no number fails} -body {
-    measure::read_terms [file join $cases noise_terms_garbled.txt]
-} -returnCodes error -match glob -result {*no noise term*}
+    measure::read_raw [file join $cases noise_spectra_garbled.raw]
+} -returnCodes error -match glob -result {*garbled value*}
 
-test noise-no-total {terms without the totals fail} -body {
-    measure::noise_split {onoise_total_r1 1e-6} $blocks *.xpseudo*
-} -returnCodes error -match glob -result {*no inoise_total*}
+test noise-short {a file with fewer values than its header fails} -body {
+    measure::read_raw [file join $cases noise_spectra_short.raw]
+} -returnCodes error -match glob -result {*not 17 x 3*}
+
+test noise-missing {no file fails} -body {
+    measure::read_raw [file join $cases no_such.raw]
+} -returnCodes error -match glob -result {*no file*}
+
+test noise-no-spectrum {vectors without the output spectrum fail} -body {
+    measure::noise_split {names {frequency inoise_spectrum onoise_r1} columns {{1 2} {1e-6 1e-6} {1e-4 1e-4}}} $blocks *.xpseudo*
+} -returnCodes error -match glob -result {*no onoise_spectrum*}
+
+test noise-unbalanced {terms that do not add up to the total fail} -body {
+    measure::noise_split {names {frequency inoise_spectrum onoise_spectrum onoise_r1_thermal}
+        columns {{1 2} {1e-6 1e-6} {1e-4 1e-4} {5e-5 5e-5}}} $blocks *.xpseudo*
+} -returnCodes error -match glob -result {*add up*}
+
+test noise-unknown-term {a term of no known kind fails} -body {
+    measure::noise_split {names {frequency inoise_spectrum onoise_spectrum onoise_r1_mystery}
+        columns {{1 2} {1e-6 1e-6} {1e-4 1e-4} {1e-4 1e-4}}} $blocks *.xpseudo*
+} -returnCodes error -match glob -result {*no known kind*}
+
+# name = value lines
+test terms-read {names and values of a printed list} -body {
+    set terms [measure::read_terms [file join $cases noise_terms.txt]]
+    list [llength $terms] [lindex $terms 0] [lindex $terms 1]
+} -result {26 inoise_total 2.000000e-06}
+
+test terms-garbled {a value that is no number fails} -body {
+    measure::read_terms [file join $cases noise_terms_garbled.txt]
+} -returnCodes error -match glob -result {*no name = value line*}
 
 cleanupTests

@@ -3,7 +3,7 @@
 
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
-        gain_error_db settle_time read_terms noise_split
+        gain_error_db settle_time read_terms read_raw integrate_power noise_split
 }
 
 # read a wrdata file into a list of columns
@@ -187,38 +187,143 @@ proc measure::read_terms {path} {
         if {[string trim $line] eq ""} continue
         if {![regexp {^(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value]
                 || ![string is double -strict $value]} {
-            error "measure: $path line $number is no noise term: $line"
+            error "measure: $path line $number is no name = value line: $line"
         }
         lappend terms $name $value
     }
     return $terms
 }
 
-# Input-referred noise by kind and by block. Only the output terms are used,
-# because ngspice 45 misplaces the per-source input-referred totals; each
-# output term is scaled by the total input over output ratio, so the parts add
-# in power to the total.
-proc measure::noise_split {terms blocks pseudo_pattern} {
-    set total_in ""
-    set total_out ""
-    foreach {name value} $terms {
-        if {$name eq "inoise_total"} { set total_in $value }
-        if {$name eq "onoise_total"} { set total_out $value }
+# vectors of an ngspice ASCII raw file, as a dict of names and columns; names
+# may repeat and may hold spaces, so they stay in file order
+proc measure::read_raw {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
     }
-    if {$total_in eq "" || $total_out eq "" || $total_out <= 0.0} {
-        error "measure: no inoise_total and onoise_total among the terms"
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set count ""
+    set points ""
+    set names {}
+    set index 0
+    set total [llength $lines]
+    while {$index < $total} {
+        set line [lindex $lines $index]
+        incr index
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            error "measure: $path holds $flags data, not real"
+        }
+        regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+        regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
+        if {$line eq "Variables:"} {
+            if {$count eq ""} {
+                error "measure: $path gives no number of variables"
+            }
+            for {set k 0} {$k < $count} {incr k} {
+                set fields [split [string trimleft [lindex $lines $index] " \t"] \t]
+                incr index
+                if {[llength $fields] < 2 || [lindex $fields 0] ne $k} {
+                    error "measure: $path variable $k is garbled"
+                }
+                lappend names [lindex $fields 1]
+            }
+        }
+        if {$line eq "Values:"} break
     }
-    set scale [expr {$total_in / $total_out}]
+    if {$count eq "" || $points eq "" || [llength $names] != $count || $line ne "Values:"} {
+        error "measure: $path has no complete raw header"
+    }
+
+    set values {}
+    foreach line [lrange $lines $index end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        set value [lindex $fields end]
+        if {![string is double -strict $value] || [llength $fields] > 2} {
+            error "measure: $path holds a garbled value line: $line"
+        }
+        lappend values $value
+    }
+    if {[llength $values] != $count * $points} {
+        error "measure: $path holds [llength $values] values, not $count x $points"
+    }
+
+    set columns {}
+    for {set k 0} {$k < $count} {incr k} {
+        set column {}
+        for {set point 0} {$point < $points} {incr point} {
+            lappend column [lindex $values [expr {$point * $count + $k}]]
+        }
+        lappend columns $column
+    }
+    return [dict create names $names columns $columns]
+}
+
+# integral of a power density over frequency, each step taken as a power law
+# between its ends, as ngspice integrates noise; a step with a zero end is a
+# straight line
+proc measure::integrate_power {frequency power} {
+    if {[llength $frequency] != [llength $power] || [llength $frequency] < 2} {
+        error "measure: no spectrum to integrate"
+    }
+    set sum 0.0
+    for {set point 1} {$point < [llength $frequency]} {incr point} {
+        set f1 [lindex $frequency $point-1]
+        set f2 [lindex $frequency $point]
+        set p1 [lindex $power $point-1]
+        set p2 [lindex $power $point]
+        if {$f1 <= 0.0 || $f2 <= $f1} {
+            error "measure: frequencies must rise from above zero"
+        }
+        if {$p1 <= 0.0 || $p2 <= 0.0} {
+            set sum [expr {$sum + 0.5 * ($f2 - $f1) * ($p1 + $p2)}]
+            continue
+        }
+        set slope [expr {log($p2 / $p1) / log($f2 / $f1)}]
+        if {abs($slope + 1.0) < 1e-9} {
+            set sum [expr {$sum + $p1 * $f1 * log($f2 / $f1)}]
+        } else {
+            set sum [expr {$sum + $p1 * $f1 / ($slope + 1.0) * (($f2 / $f1) ** ($slope + 1.0) - 1.0)}]
+        }
+    }
+    return $sum
+}
+
+# Input-referred noise by kind and by block, from the spectra of ngspice's
+# noise1 plot. Each output term is divided by the gain at its own frequency
+# and then integrated, so terms below the high-pass corner keep their weight.
+# A device's total is skipped where its own terms are listed. At every
+# frequency the parts must add up in power to the input noise density.
+proc measure::noise_split {raw blocks pseudo_pattern} {
+    set names [dict get $raw names]
+    set columns [dict get $raw columns]
+    foreach wanted {frequency inoise_spectrum onoise_spectrum} {
+        set at [lsearch -exact $names $wanted]
+        if {$at < 0} {
+            error "measure: no $wanted among the noise vectors"
+        }
+        set column($wanted) [lindex $columns $at]
+    }
+    set frequency $column(frequency)
+    set gain_sq {}
+    foreach input $column(inoise_spectrum) output $column(onoise_spectrum) {
+        if {$input <= 0.0} {
+            error "measure: input noise density is not positive"
+        }
+        lappend gain_sq [expr {($output / $input) ** 2}]
+    }
 
     set suffixes {
-        _flicker flicker {_body 1/f noise} flicker
-        _idid channel _ididedge channel
-        _igig gate _igs gate _igd gate _igb gate
-        _ibd junction _ibs junction _rjund thermal _rjuns thermal
-        _rbulk thermal _rdrain thermal _rgate thermal _rsource thermal _rwell thermal
-        {_body thermal noise} thermal
+        {_body 1/f noise} flicker {_body thermal noise} thermal
         {_end 1 resistance thermal noise} thermal {_end 2 resistance thermal noise} thermal
-        {_end 1 parasitic shot noise} shot {_end 2 parasitic shot noise} shot
+        {_end 1 parasitic shot noise} other {_end 2 parasitic shot noise} other
+        _flicker flicker _1overf flicker _thermal thermal
+        _ididedge channel _idid channel _igig channel
+        _igs gate _igd gate _igb gate _ibd other _ibs other
+        _rjund thermal _rjuns thermal _rbulk thermal _rdrain thermal
+        _rgate thermal _rsource thermal _rwell thermal
     }
     set kinds [dict create gate_shot 0.0 pseudo_shot 0.0 flicker 0.0 thermal 0.0 other 0.0]
     set parts [dict create]
@@ -226,36 +331,52 @@ proc measure::noise_split {terms blocks pseudo_pattern} {
         dict set parts $block 0.0
     }
     dict set parts electrodes 0.0
-    set counted 0
 
-    foreach {name value} $terms {
-        if {![string match onoise_total_* $name]} continue
-        set path [string range $name [string length onoise_total_] end]
+    # every name that another name extends by an underscore is a total
+    set totals [dict create]
+    foreach name $names {
+        set end [string length $name]
+        while {[set end [string last _ $name $end-1]] > 0} {
+            dict set totals [string range $name 0 $end-1] 1
+        }
+    }
+
+    set sum_density [lrepeat [llength $frequency] 0.0]
+    set counted 0
+    foreach name $names values $columns {
+        if {$name in {frequency inoise_spectrum onoise_spectrum}} continue
+        if {![string match onoise_* $name]} {
+            error "measure: unknown noise vector $name"
+        }
+        if {[dict exists $totals $name]} continue
+
+        set path [string range $name [string length onoise_] end]
         set term ""
-        foreach {suffix kind} $suffixes {
+        foreach {suffix class} $suffixes {
             if {[string match *$suffix $path]} {
-                set term $kind
+                set term $class
                 set path [string range $path 0 end-[string length $suffix]]
                 break
             }
         }
-        set power [expr {$value * $value}]
-
         if {$term eq ""} {
-            # a device total (skipped) or a plain resistor of the testbench
-            if {[string match n.* $path]} continue
-            set term thermal
+            error "measure: noise vector $name is of no known kind"
+        }
+        set pseudo [string match $pseudo_pattern $path]
+        switch -- $term {
+            channel { set kind [expr {$pseudo ? "pseudo_shot" : "thermal"}] }
+            gate { set kind [expr {$pseudo ? "pseudo_shot" : "gate_shot"}] }
+            default { set kind $term }
         }
 
-        switch -- $term {
-            gate { set kind gate_shot }
-            channel {
-                set kind [expr {[string match $pseudo_pattern $path] ? "pseudo_shot" : "thermal"}]
-            }
-            flicker { set kind flicker }
-            thermal { set kind thermal }
-            default { set kind other }
+        set density {}
+        set summed {}
+        foreach value $values gain $gain_sq previous $sum_density {
+            lappend density [expr {$value ** 2 / $gain}]
+            lappend summed [expr {$previous + $value ** 2 / $gain}]
         }
+        set sum_density $summed
+        set power [integrate_power $frequency $density]
         dict set kinds $kind [expr {[dict get $kinds $kind] + $power}]
 
         set owner electrodes
@@ -269,15 +390,26 @@ proc measure::noise_split {terms blocks pseudo_pattern} {
         incr counted
     }
     if {$counted == 0} {
-        error "measure: no output noise term among the terms"
+        error "measure: no output noise term among the vectors"
     }
 
-    set result [dict create]
+    set density {}
+    foreach value $column(inoise_spectrum) {
+        lappend density [expr {$value ** 2}]
+    }
+    set total [integrate_power $frequency $density]
+    foreach f $frequency sum $sum_density input $column(inoise_spectrum) {
+        if {abs($sum - $input ** 2) > 0.01 * $input ** 2} {
+            error "measure: the noise terms add up to [format %.4g $sum] V2/Hz at [format %g $f] Hz, not the total [format %.4g [expr {$input ** 2}]] V2/Hz"
+        }
+    }
+
+    set result [dict create total [expr {sqrt($total)}]]
     foreach {kind power} $kinds {
-        dict set result $kind [expr {sqrt($power) * $scale}]
+        dict set result $kind [expr {sqrt($power)}]
     }
     foreach {block power} $parts {
-        dict set result $block [expr {sqrt($power) * $scale}]
+        dict set result $block [expr {sqrt($power)}]
     }
     return $result
 }

@@ -7,8 +7,12 @@ set blocks {
     xdut.xbuffer buffer
     xdut logic
 }
-set terms [measure::read_terms [file join $env(SIGNOFF_DIR) noise_terms.txt]]
-set split [measure::noise_split $terms $blocks {*.xmr*}]
+set raw [measure::read_raw [file join $env(SIGNOFF_DIR) noise_spectra.raw]]
+set split [measure::noise_split $raw $blocks {*.xmr*}]
+
+# the parts are integrated step by step as power laws, so their total can differ slightly from vn_in_uvrms
+dict set split parts_total [dict get $split total]
+dict unset split total
 foreach {name value} $split {
     puts [format "noise_%s_uv = %.4g" $name [expr {1e6 * $value}]]
 }

@@ -1,7 +1,4 @@
-# Noise sweep of the input pair and Cin at the fast corner, schematic, plain ngspice.
 # usage: tclsh doc/attempts/noise_high/sweep.tcl ?work_folder? ?point ...?
-# Netlists and logs go to the work folder (build/attempts/noise_high by default), never to spice/.
-# Named points are run alone, and the table then takes the other points from their earlier results.
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 if {$argc > 0} {
@@ -17,7 +14,7 @@ set env(PDK) ihp-sg13g2
 set kit [file join $env(PDK_ROOT) $env(PDK)]
 set models [file join $kit libs.tech ngspice models]
 
-# points: finger width (um), fingers a device, length (um), devices a side, tail units, Cin cells a side
+# name, finger width (um), fingers a unit, length (um), units a side, tail units, Cin cells a side
 set points {
     base        11 10 2 2 4 16
     cin300      11 10 2 2 4 48
@@ -61,9 +58,13 @@ proc write_text {path text} {
     close $handle
 }
 
+# corner libraries as signoff writes them, with the configuration's own options
 proc header {corner} {
-    global corners models
+    global corners models root
     lassign [dict get $corners $corner] mos res cap hbt dio temp vdd
+    if {![regexp -line {^options\s*=\s*"([^"]*)"} [read_text [file join $root signoff sielu.toml]] -> options]} {
+        error "sweep: no spice options in signoff/sielu.toml"
+    }
     set text ""
     append text ".lib $models/cornerMOSlv.lib $mos\n"
     append text ".lib $models/cornerMOShv.lib $mos\n"
@@ -72,7 +73,7 @@ proc header {corner} {
     append text ".lib $models/cornerHBT.lib $hbt\n"
     append text ".lib $models/cornerDIO.lib $dio\n"
     append text ".include $models/sg13g2_bondpad.lib\n"
-    append text ".option seed=1 reltol=1e-4 abstol=1e-15 rshunt=1e15\n"
+    append text ".option seed=1 $options\n"
     append text ".temp $temp\n"
     append text ".param vdd=$vdd\n"
     return $text
@@ -89,7 +90,6 @@ proc kit_cell {name} {
     return "[string range $text $start [expr {$stop + 5}]]\n"
 }
 
-# fixed blocks and the testbench body without its includes
 proc fixed_cells {} {
     global root
     set text ""
@@ -100,15 +100,26 @@ proc fixed_cells {} {
     return $text
 }
 
-proc bench_body {} {
-    global root
-    set body ""
-    foreach line [split [read_text [file join $root benches lib channel.sp]] \n] {
+proc without_includes {text} {
+    set kept ""
+    foreach line [split $text \n] {
         if {![string match -nocase .include* $line]} {
-            append body $line \n
+            append kept $line \n
         }
     }
-    return $body
+    return $kept
+}
+
+proc includes {{input input.sp}} {
+    return ".include header.sp\n.include cells.sp\n.include $input\n.include bench.sp\n"
+}
+
+# a bench deck with the variant's includes in place of its own
+proc bench_deck {bench title} {
+    global root
+    set text [read_text [file join $root benches $bench.sp]]
+    set body [string range $text [string first \n $text] end]
+    return "$title\n[includes][without_includes $body]"
 }
 
 # rd and ladder in elements of parallel rseg11 chains, so every value stays whole segments
@@ -122,10 +133,10 @@ proc load_elements {units} {
 }
 
 proc element {name a b parallel} {
-    set text ""
     if {$parallel == 1} {
         return "$name $a $b VSS sielu_rseg11\n"
     }
+    set text ""
     for {set k 1} {$k <= $parallel} {incr k} {
         append text "${name}_$k $a $b VSS sielu_rseg11\n"
     }
@@ -139,14 +150,15 @@ proc ladder_node {side k half tap_at} {
     return [format L%s%02d $side $k]
 }
 
-# drain to MID on the P side, MID back to the drain on the N side, as drawn
 proc ladder {half tap_at parallel} {
     set text ""
     for {set k 1} {$k <= $half} {incr k} {
-        append text [element [format XLP%02d $k] [ladder_node P [expr {$k - 1}] $half $tap_at] [ladder_node P $k $half $tap_at] $parallel]
+        append text [element [format XLP%02d $k] [ladder_node P [expr {$k - 1}] $half $tap_at] \
+            [ladder_node P $k $half $tap_at] $parallel]
     }
     for {set k $half} {$k >= 1} {incr k -1} {
-        append text [element [format XLN%02d $k] [ladder_node N $k $half $tap_at] [ladder_node N [expr {$k - 1}] $half $tap_at] $parallel]
+        append text [element [format XLN%02d $k] [ladder_node N $k $half $tap_at] \
+            [ladder_node N [expr {$k - 1}] $half $tap_at] $parallel]
     }
     return $text
 }
@@ -155,14 +167,15 @@ proc cell_index {k cells} {
     return [format [expr {$cells < 100 ? "%02d" : "%03d"}] $k]
 }
 
-proc input_variant {finger fingers length devices units cells {flipped 0}} {
+# sielu_input with the swept groups rewritten and every other line kept as drawn
+proc input_variant {finger fingers length units_side units cells {flipped 0}} {
     global root
     lassign [load_elements $units] parallel rd half
     set width [expr {$finger * $fingers}]
     set tap_at [expr {$half - $half / 4}]
     set done {}
     set text ""
-    foreach line [split [read_text [file join $root spice sielu_input.spice]] \n] {
+    foreach line [split [string trimright [read_text [file join $root spice sielu_input.spice]]] \n] {
         set group ""
         if {[regexp {^XC[PN]\d+ } $line]} { set group cin }
         if {[regexp {^XM[PN][12] } $line]} { set group pair }
@@ -191,7 +204,7 @@ proc input_variant {finger fingers length devices units cells {flipped 0}} {
             }
             pair {
                 foreach {side drain gate} {P DP GP N DN GN} {
-                    for {set k 1} {$k <= $devices} {incr k} {
+                    for {set k 1} {$k <= $units_side} {incr k} {
                         append text "XM$side$k $drain $gate TAIL TAIL sg13_lv_pmos w=${width}u l=${length}u ng=$fingers\n"
                     }
                 }
@@ -223,10 +236,10 @@ proc input_variant {finger fingers length devices units cells {flipped 0}} {
 }
 
 proc device_names {point} {
-    lassign $point finger fingers length devices
+    set units_side [lindex $point 3]
     set pair {}
     foreach side {p n} {
-        for {set k 1} {$k <= $devices} {incr k} {
+        for {set k 1} {$k <= $units_side} {incr k} {
             lappend pair n.xdut.xcore.xinput.xm$side$k.nsg13_lv_pmos
         }
     }
@@ -234,21 +247,16 @@ proc device_names {point} {
     foreach name {xmrp1a xmrp1b xmrp2a xmrp2b xmrn1a xmrn1b xmrn2a xmrn2b} {
         lappend pseudo n.xdut.xcore.xinput.$name.nsg13_lv_pmos
     }
-    foreach name {xmsp xmsn} {
-        lappend pseudo n.xdut.xcore.xinput.$name.nsg13_lv_nmos
-    }
-    return [list $pair $pseudo]
+    set switches {n.xdut.xcore.xinput.xmsp.nsg13_lv_nmos n.xdut.xcore.xinput.xmsn.nsg13_lv_nmos}
+    return [list $pair $pseudo $switches]
 }
 
-# Input-referred power densities, each output term divided by the gain at its own frequency.
-# The pair's igig term is its induced gate noise, so it is counted with the channel.
-proc noise_report {point} {
-    lassign [device_names $point] pair pseudo
+# Every output term is divided by the gain at its own frequency before the band is summed,
+# because one ratio for the whole band misplaces terms where the gain falls below the high-pass
+# corner. The pair's igig term is its induced gate noise, so it is counted with the channel.
+proc split_commands {point} {
+    lassign [device_names $point] pair pseudo switches
     set text ""
-    append text "noise v(outp,outn) vinp dec 20 1 5k 1\n"
-    append text "let vn_in_uvrms = inoise_total * 1e6\n"
-    append text "echo \"vn_in_uvrms = \$&vn_in_uvrms\"\n"
-    append text "setplot previous\n"
     append text "let gain_sq = (onoise_spectrum / inoise_spectrum)^2\n"
     append text "let total_sq = inoise_spectrum^2\n"
     foreach name {pair_sq gate_sq channel_sq pseudo_sq} {
@@ -259,14 +267,13 @@ proc noise_report {point} {
         append text "let gate_sq = gate_sq + onoise_${device}_igs^2 + onoise_${device}_igd^2\n"
         append text "let channel_sq = channel_sq + onoise_${device}_idid^2 + onoise_${device}_ididedge^2 + onoise_${device}_igig^2\n"
     }
-    foreach device $pseudo {
+    foreach device [concat $pseudo $switches] {
         append text "let pseudo_sq = pseudo_sq + onoise_$device^2\n"
     }
     foreach name {pair_sq gate_sq channel_sq pseudo_sq} {
         append text "let $name = $name / gain_sq\n"
     }
-    append text "set wr_singlescale\n"
-    append text "set wr_vecnames\n"
+    append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata spectra.txt total_sq pair_sq gate_sq channel_sq pseudo_sq\n"
     return $text
 }
@@ -275,26 +282,28 @@ proc sources {} {
     return "vdd vdd 0 {vdd}\nvinp ep body dc 0 ac 1\nvinn en body dc 0\nvrange range_drive 0 {vdd}\nvsettle settle_drive 0 0\n"
 }
 
-# (a) ngspice's own operating point, which falls back to a transient op
+# (a) the noise bench as it stands, with the split
 proc deck_free {name point} {
-    set text "Sielu noise sweep, point $name, ngspice operating point\n"
-    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
-    append text [sources]
-    append text ".control\nset num_threads=1\nop\n"
-    foreach {label node} {gate_p_v gp gate_n_v gn vcmi_v vcmi} {
-        append text "let $label = v(xdut.xcore.xinput.$node)\necho \"$label = \$&$label\"\n"
-    }
-    append text [noise_report $point]
-    append text ".endc\n.end\n"
-    return $text
+    set text [bench_deck noise "Sielu noise sweep, point $name, noise bench"]
+    return [insert_at $text .endc "setplot noise1\n[split_commands $point]"]
 }
 
-# The gates are held by a source and swept in 10 mV steps, and the zero of the net gate current
-# is interpolated. Smaller steps make ngspice fall back to its transient op at more points.
+# lines added before the first line that reads exactly so
+proc insert_at {text line addition} {
+    set lines [split $text \n]
+    set index [lsearch -exact $lines $line]
+    if {$index < 0} {
+        error "sweep: no line '$line' in the bench"
+    }
+    return [join [linsert $lines $index {*}[split [string trimright $addition \n] \n]] \n]
+}
+
+# Both gates are held by one source and swept in 10 mV steps, and the zero of the net gate
+# current is interpolated. Smaller steps make ngspice fall back to its transient op at more points.
 proc deck_probe {name} {
     set text "Sielu noise sweep, point $name, gate dc probe\n"
-    append text ".include header.sp\n.option abstol=1e-12\n"
-    append text ".include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text [includes input_flipped.sp]
+    append text ".option abstol=1e-12\n"
     append text [sources]
     append text "vgate xdut.xcore.xinput.gp 0 dc 0.5\n"
     append text "vtie xdut.xcore.xinput.gp xdut.xcore.xinput.gn dc 0\n"
@@ -309,78 +318,61 @@ proc deck_probe {name} {
 }
 
 # (c) the gates held at the probed dc point by 1e12 H, which is open at 1 Hz against Cin.
-# Newton does not converge at some points with abstol=1e-15, and the gate currents it has to
-# resolve are hundreds of picoamperes, so the probe and this deck run at 1e-12.
+# Newton does not converge at some points with a tighter abstol, and the gate currents that
+# it has to resolve are hundreds of picoamperes, so the probe and this deck run at 1e-12.
 proc deck_held {name point gate} {
+    lassign [device_names $point] pair pseudo
     set cell xcp[cell_index 1 [lindex $point 5]]
+    set device [lindex $pair 0]
     set text "Sielu noise sweep, point $name, gates held at their dc point\n"
-    append text ".include header.sp\n.option abstol=1e-12\n"
-    append text ".include cells.sp\n.include input_flipped.sp\n.include bench.sp\n"
+    append text [includes input_flipped.sp]
+    append text ".option abstol=1e-12\n"
     append text [sources]
     append text "vhold hold 0 dc $gate\n"
     append text "lholdp hold xdut.xcore.xinput.gp 1e12\n"
     append text "lholdn hold xdut.xcore.xinput.gn 1e12\n"
     append text ".control\nset num_threads=1\nop\n"
-    append text "let held_pa = i(vhold) * 1e12\necho \"held_pa = \$&held_pa\"\n"
-    append text "let supply_ua = -i(vdd) * 1e6\necho \"supply_ua = \$&supply_ua\"\n"
-    append text "let cell_pf = @c.xdut.xcore.xinput.$cell.c1\[capacitance\] * 1e12\necho \"cell_pf = \$&cell_pf\"\n"
-    set device n.xdut.xcore.xinput.xmp1.nsg13_lv_pmos
-    append text "let pair_ids_ua = @$device\[ids\] * 1e6\necho \"pair_ids_ua = \$&pair_ids_ua\"\n"
-    append text "let pair_gm_ratio = @$device\[gm\] * v(ut) / @$device\[ids\]\necho \"pair_gm_ratio = \$&pair_gm_ratio\"\n"
-    append text "let pair_margin_ut = (@$device\[vds\] - @$device\[vdss\]) / v(ut)\necho \"pair_margin_ut = \$&pair_margin_ut\"\n"
-    append text "let pair_cgg_pf = @$device\[cgg\] * 1e12\necho \"pair_cgg_pf = \$&pair_cgg_pf\"\n"
-    lassign [device_names $point] pair pseudo
-    set terms {}
-    foreach device $pair {
+
+    set gate_terms {}
+    foreach each $pair {
         foreach parameter {igs igd igb} {
-            lappend terms "abs(@$device\[$parameter\])"
+            lappend gate_terms "abs(@$each\[$parameter\])"
         }
     }
-    append text "let gate_pa = ([join $terms { + }]) * 0.5e12\necho \"gate_pa = \$&gate_pa\"\n"
-    set terms {}
-    foreach device [lrange $pseudo 0 7] {
-        lappend terms "abs(@$device\[ids\])"
+    set pseudo_terms {}
+    foreach each $pseudo {
+        lappend pseudo_terms "abs(@$each\[ids\])"
     }
-    append text "let pseudo_pa = ([join $terms { + }]) * 0.5e12\necho \"pseudo_pa = \$&pseudo_pa\"\n"
-    append text [noise_report $point]
-    append text ".endc\n.end\n"
-    return $text
-}
+    foreach {label expression} [list \
+            held_pa "i(vhold) * 1e12" \
+            supply_ua "-i(vdd) * 1e6" \
+            cell_pf "@c.xdut.xcore.xinput.$cell.c1\[capacitance\] * 1e12" \
+            pair_ids_ua "@$device\[ids\] * 1e6" \
+            pair_gm_ratio "@$device\[gm\] * v(ut) / @$device\[ids\]" \
+            pair_margin_ut "(@$device\[vds\] - @$device\[vdss\]) / v(ut)" \
+            gate_pa "([join $gate_terms { + }]) * 0.5e12" \
+            pseudo_pa "([join $pseudo_terms { + }]) * 0.5e12"] {
+        append text "let $label = $expression\necho \"$label = \$&$label\"\n"
+    }
 
-# tt gain of the high range, peak of the response as in the ac bench
-proc deck_gain {name} {
-    set text "Sielu noise sweep, point $name, gain at tt\n"
-    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
-    append text "vdd vdd 0 {vdd}\nvinp ep body dc 0 ac 0.5\nvinn en body dc 0 ac 0.5 180\n"
-    append text "vrange range_drive 0 {vdd}\nvsettle settle_drive 0 0\n"
-    append text ".control\nset num_threads=1\nop\n"
-    append text "ac dec 20 1u 1meg\n"
-    append text "let response = db(v(outp) - v(outn))\n"
-    append text "meas ac gain_high_db max response\n"
-    append text "let cut = gain_high_db - 3\n"
-    append text "meas ac f3db_high_hz when response=cut fall=last\n"
+    append text "noise v(outp,outn) vinp dec 20 1 5k 1\n"
+    append text "let vn_in_uvrms = inoise_total * 1e6\necho \"vn_in_uvrms = \$&vn_in_uvrms\"\n"
+    append text "setplot previous\n"
+    append text [split_commands $point]
     append text ".endc\n.end\n"
-    return $text
-}
-
-# tt supply power, as the power bench
-proc deck_power {name} {
-    global root
-    set text "Sielu noise sweep, point $name, power at tt\n"
-    append text ".include header.sp\n.include cells.sp\n.include input.sp\n.include bench.sp\n"
-    set body [read_text [file join $root benches power.sp]]
-    append text [string range $body [string first "vdd vdd" $body] end]
     return $text
 }
 
 proc run_deck {folder deck text} {
     write_text [file join $folder $deck.sp] $text
     set log [file join $folder $deck.log]
+
     # ngspice reads the kit's .spiceinit from its working folder
     set here [pwd]
     cd $folder
     catch {exec ngspice -b $deck.sp > $log 2>@1}
     cd $here
+
     set output [read_text $log]
     set values [dict create]
     foreach line [split $output \n] {
@@ -388,7 +380,7 @@ proc run_deck {folder deck text} {
             dict set values $name $value
         }
     }
-    dict set values transient_op [regexp {Transient op started} $output]
+    dict set values transient_op [regexp -all {Transient op started} $output]
     set sweep [string first "sweep starts" $output]
     dict set values transient_sweep [expr {$sweep >= 0 && [string first "Transient op started" $output $sweep] >= 0}]
     return $values
@@ -402,8 +394,7 @@ proc need {values names deck} {
     }
 }
 
-# columns of a wrdata file with a header line
-proc read_spectra {path} {
+proc read_columns {path} {
     set lines [split [string trim [read_text $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set columns [dict create]
@@ -442,7 +433,7 @@ proc band_power {freqs values} {
 
 # gate, pseudo-resistor, pair flicker, pair channel and the rest, in uVrms, scaled to ngspice's total
 proc split_terms {folder total_uv} {
-    set columns [read_spectra [file join $folder spectra.txt]]
+    set columns [read_columns [file join $folder spectra.txt]]
     set freqs [dict get $columns frequency]
     foreach name {total_sq pair_sq gate_sq channel_sq pseudo_sq} {
         set power($name) [band_power $freqs [dict get $columns $name]]
@@ -459,12 +450,12 @@ proc split_terms {folder total_uv} {
 }
 
 proc prepare {folder corner point} {
+    global kit root
     file mkdir $folder
-    global kit
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
     write_text [file join $folder header.sp] [header $corner]
     write_text [file join $folder cells.sp] [fixed_cells]
-    write_text [file join $folder bench.sp] [bench_body]
+    write_text [file join $folder bench.sp] [without_includes [read_text [file join $root benches lib channel.sp]]]
     write_text [file join $folder input.sp] [input_variant {*}$point]
 
     # The kit's cmim puts its 55 mohm series resistor on the top plate. Hundreds of them on the
@@ -477,18 +468,19 @@ proc run_point {name point} {
     global work charge band_low band_high
     set folder [file join $work $name]
     prepare $folder fast $point
-    lassign $point finger fingers length devices units cells
+    set cells [lindex $point 5]
 
     set free [run_deck $folder free [deck_free $name $point]]
-    need $free {vn_in_uvrms gate_p_v vcmi_v} "$name free"
+    need $free {vn_in_uvrms} "$name free"
     set result [dict create point $point free_uv [dict get $free vn_in_uvrms] \
-        free_gate_v [dict get $free gate_p_v] free_transient [dict get $free transient_op]]
+        free_transient [dict get $free transient_op]]
     dict set result free_split [split_terms $folder [dict get $free vn_in_uvrms]]
 
     set probe [run_deck $folder probe [deck_probe $name]]
     need $probe {gate_dc_v vcmi_v} "$name probe"
     set previous ""
-    foreach current [read_spectra_plain [file join $folder probe.txt]] {
+    foreach line [split [string trim [read_text [file join $folder probe.txt]]] \n] {
+        set current [lindex $line 1]
         if {$previous ne "" && $current >= $previous} {
             error "sweep: $name net gate current is not monotonic in the probe sweep"
         }
@@ -500,7 +492,8 @@ proc run_point {name point} {
     dict set result probe_transient [dict get $probe transient_sweep]
 
     set held [run_deck $folder held [deck_held $name $point $gate]]
-    need $held {vn_in_uvrms held_pa supply_ua cell_pf pair_ids_ua pair_gm_ratio pair_margin_ut pair_cgg_pf gate_pa pseudo_pa} "$name held"
+    set keys {held_pa supply_ua cell_pf pair_ids_ua pair_gm_ratio pair_margin_ut gate_pa pseudo_pa}
+    need $held [concat vn_in_uvrms $keys] "$name held"
     if {[dict get $held transient_op]} {
         error "sweep: $name held op fell back to a transient op"
     }
@@ -510,15 +503,17 @@ proc run_point {name point} {
     if {abs([dict get $held held_pa]) > 0.05 * [dict get $held gate_pa]} {
         error "sweep: $name gates are [dict get $held held_pa] pA from their dc point"
     }
+    foreach key $keys {
+        dict set result $key [dict get $held $key]
+    }
+
+    # (b) 2q(Ig + Ipseudo) of both sides through Cin, with the other terms from (c)
     set shot [expr {2e-12 * ([dict get $held gate_pa] + [dict get $held pseudo_pa])}]
     set cin [expr {$cells * [dict get $held cell_pf] * 1e-12}]
     set shot_uv [expr {1e6 * sqrt(2 * $charge * $shot * (1.0 / $band_low - 1.0 / $band_high)) / (2 * acos(-1) * $cin)}]
     set held_split [split_terms $folder [dict get $held vn_in_uvrms]]
     set estimate [expr {sqrt($shot_uv ** 2 + [dict get $held_split flicker] ** 2 \
         + [dict get $held_split channel] ** 2 + [dict get $held_split rest] ** 2)}]
-    foreach key {held_pa supply_ua pair_ids_ua pair_gm_ratio pair_margin_ut pair_cgg_pf gate_pa pseudo_pa} {
-        dict set result $key [dict get $held $key]
-    }
     dict set result cin_pf [expr {1e12 * $cin}]
     dict set result shot_uv $shot_uv
     dict set result estimate_uv $estimate
@@ -527,46 +522,49 @@ proc run_point {name point} {
     return $result
 }
 
-proc read_spectra_plain {path} {
-    set values {}
-    foreach line [split [string trim [read_text $path]] \n] {
-        lappend values [lindex [regexp -all -inline {\S+} $line] 1]
-    }
-    return $values
-}
-
 proc run_checks {name point} {
     global work
     set folder [file join $work $name tt]
     prepare $folder tt $point
-    set gain [run_deck $folder gain [deck_gain $name]]
-    need $gain {gain_high_db f3db_high_hz} "$name gain"
-    set power [run_deck $folder power [deck_power $name]]
+    set gain [run_deck $folder gain [bench_deck ac "Sielu noise sweep, point $name, ac bench at tt"]]
+    need $gain {gain_high_db f3db_high_hz gain_low_db sat_min_ut} "$name gain"
+    set power [run_deck $folder power [bench_deck power "Sielu noise sweep, point $name, power bench at tt"]]
     need $power {power_uw} "$name power"
-    return [list [dict get $gain gain_high_db] [dict get $gain f3db_high_hz] [dict get $power power_uw]]
+    return [dict create gain_high_db [dict get $gain gain_high_db] f3db_high_hz [dict get $gain f3db_high_hz] \
+        gain_low_db [dict get $gain gain_low_db] sat_min_ut [dict get $gain sat_min_ut] power_uw [dict get $power power_uw]]
 }
 
 proc table {rows} {
-    set text "| point | unit W/L (um) | units a side | tail units | Cin (pF) | Vg - VCMI (mV) | Ig, Ipseudo a side (pA) | (a) | (b) | (c) | gate | pseudo | flicker | channel | rest | supply, fast (uA) |\n"
-    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set text "| point | unit W/L (um) | units a side | tail units | Cin (pF) | Vg - VCMI (mV) | Ig, Ipseudo a side (pA) | (a) | (a) fallbacks | (b) | (c) | gate | pseudo-resistor | flicker | channel | rest | supply (uA) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
-        lassign [dict get $row point] finger fingers length devices units cells
+        lassign [dict get $row point] finger fingers length units_side units cells
         set held [dict get $row held_split]
-        append text [format "| %s | %g/%g | %d | %d | %.0f | %.0f | %.0f, %.0f | %.1f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.1f |\n" \
-            [dict get $row name] [expr {$finger * $fingers}] $length $devices $units [dict get $row cin_pf] \
+        set op [dict get $row free_transient]
+        append text [format "| %s | %g/%g | %d | %d | %.0f | %.0f | %.0f, %.0f | %.1f | %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.1f |\n" \
+            [dict get $row name] [expr {$finger * $fingers}] $length $units_side $units [dict get $row cin_pf] \
             [expr {1e3 * ([dict get $row gate_dc_v] - [dict get $row vcmi_v])}] \
-            [dict get $row gate_pa] [dict get $row pseudo_pa] \
-            [dict get $row free_uv] [dict get $row estimate_uv] [dict get $row held_uv] \
-            [dict get $held gate] [dict get $held pseudo] [dict get $held flicker] [dict get $held channel] [dict get $held rest] \
-            [dict get $row supply_ua]]
+            [dict get $row gate_pa] [dict get $row pseudo_pa] [dict get $row free_uv] $op \
+            [dict get $row estimate_uv] [dict get $row held_uv] \
+            [dict get $held gate] [dict get $held pseudo] [dict get $held flicker] [dict get $held channel] \
+            [dict get $held rest] [dict get $row supply_ua]]
+    }
+    foreach row $rows {
+        if {[dict exists $row tt]} {
+            set tt [dict get $row tt]
+            append text [format "\n%s at tt, 1.2 V, 27 C: gain_high %.2f dB, f3db_high %.0f Hz, gain_low %.2f dB, sat_min %.2f UT, power %.2f uW\n" \
+                [dict get $row name] [dict get $tt gain_high_db] [dict get $tt f3db_high_hz] \
+                [dict get $tt gain_low_db] [dict get $tt sat_min_ut] [dict get $tt power_uw]]
+        }
     }
     return $text
 }
 
+# named points run alone, and the table takes the others from their earlier results
 file mkdir $work
 set rows {}
-foreach {name finger fingers length devices units cells} $points {
-    set point [list $finger $fingers $length $devices $units $cells]
+foreach {name finger fingers length units_side units cells} $points {
+    set point [list $finger $fingers $length $units_side $units $cells]
     set saved [file join $work $name result.txt]
     if {[llength $selected] && $name ni $selected} {
         if {![file exists $saved]} continue
@@ -588,11 +586,5 @@ foreach {name finger fingers length devices units cells} $points {
 }
 
 set text [table $rows]
-foreach row $rows {
-    if {[dict exists $row tt]} {
-        lassign [dict get $row tt] gain f3db power
-        append text [format "\n%s at tt, 1.2 V, 27 C: gain_high %.2f dB, f3db_high %.0f Hz, power %.1f uW\n" [dict get $row name] $gain $f3db $power]
-    }
-}
 write_text [file join $work results.md] $text
 puts $text

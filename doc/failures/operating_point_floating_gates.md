@@ -11,7 +11,8 @@ Runs made on the bias and input stage alone, with the kit's tt models at -20 C:
 | both floating, with nodesets at the settled values | fails |
 | both floating, pseudo-resistors replaced by 10 Gohm | Newton converges |
 | both floating, shunt to ground from 1 Tohm down to 100 Gohm (rshunt) | fails |
-| gates held through a series inductor (open in ac) | fails |
+| gates held through a series inductor (open in ac), abstol 1e-15 | fails |
+| gates held through 1e12 H to a source at their DC level, abstol 1e-12 | converges at all 15 points of the first noise attempt, but needs that level from a held-gate sweep first, and puts a source in place of the pseudo-resistors' DC path, so it serves that analysis only |
 | continuation from SETTLE on, settle switches scaled down in small steps | converges only while the switches are strong |
 | gmin stepping traced | stalls near 3.6e-10 S, where the shunt on the gates matches the pseudo-resistors' conductance |
 
