@@ -76,7 +76,7 @@ Second review of the plan
    * - R1
      - The plan capped Cin at 100 pF a side, although gate shot noise falls as 1/Cin and no requirement limits area, so the noise row could be declared out of reach while still reachable.
      - could give up a reachable binding row
-     - The first recorded attempt sweeps Cin to 1 nF a side together with the pair's fingers, length and current.
+     - The first recorded attempt swept Cin to 2 nF a side together with the pair's unit device and current. At fast, 85 C the row is met from about 1.5 nF with 220 um by 4 um units (4.20 uVrms at 2 nF), and missed at 1 nF (5.53 uVrms). The point is not yet in the design.
      - ``make attempt-noise``, recorded under doc/attempts/noise_high
    * - R2
      - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
