@@ -86,7 +86,7 @@ Second review of the plan
    * - R3
      - The start-up row times the current against the last value of the run, so a bias that never starts passes.
      - a dead part passes the start-up row
-     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it. The drop across R reads 2.53 UT to 2.63 UT at all six start-up points, and every ramp ends at the live value.
+     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it. The drop across R reads 2.53 UT to 2.63 UT at all six start-up points, and every ramp ends at the live value. A throwaway copy with the start-up injector's gate tied to VSS, run by ``signoff sim signoff/sielu.toml startup --corner slow`` on 2026-12-25, still started in 48 us and 55 us: the 100 us ramp alone brings this multiplier out of its off state, so the dead state was not produced and the bench's failing path was not exercised by a circuit.
      - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows ``startup_live_bias`` and ``startup_reached``
 
 Faults met in the first build

@@ -14,36 +14,38 @@ This is the first transistor-level build. Every analog block is a schematic of k
 
 ## Results
 
-Figures from the schematic (every block as transistors, estimated wire loads), made by `signoff run signoff/sielu.toml` and by `signoff sim signoff/sielu.toml BENCH --corner CORNER` on 2026-12-25. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table.
+Figures from the schematic (every block as transistors, estimated wire loads), made by `signoff run signoff/sielu.toml` from `.ci/run` on a clean clone on 2026-12-25 (SIGNOFF OPEN, 3 min 2 s). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points.
 
-| Row | Limit | tt | slow | fast | Bench | State |
-|---|---|---|---|---|---|---|
-| gain_high | 39 to 41 dB | 40.56 to 40.68 | 40.66 to 40.76 | 40.30 to 40.64 | ac | met |
-| gain_low | 27 to 29 dB | 28.52 to 28.64 | 28.60 to 28.72 | 28.25 to 28.60 | ac | met |
-| noise_high | at most 5 uVrms | 14.4 to 87.3 | 8.5 to 9.0 | 21.0 to 28.6 | noise | missed, pending |
-| bandwidth_high | at least 5 kHz | 9.18 to 9.41 kHz | 7.56 to 7.68 kHz | 11.37 to 11.58 kHz | ac | met |
-| thd_low | at most 1 % | 0.57 to 0.60 | 0.32 to 0.56 | 0.69 to 2.15 | thd | missed at fast, 85 C, pending |
-| cmrr | at least 70 dB, worst of 30 samples | 25.4 | | | cmrr | missed, pending |
-| power | at most 50 uW | 12.98 | | | power | met |
-| function_typical | at most 1 dB gain error | 0.55 | | | tran | met |
-| function_corners | at most 1 dB gain error | 0.55 | 0.64 | 0.05 | tran | met |
-| startup | at most 200 us | 42 to 49 | 48 to 55 | 38 to 44 | startup | met |
-| model_gain | at most 0.3 dB | | | | model | not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | logic, flow | not built, pending |
-| highpass_hot (stretch) | at most 1 Hz at 85 C | 4.32 | 1.08 | 17.9 | ac | missed |
-| noise_high_stretch (stretch) | at most 3.5 uVrms | as noise_high | | | noise | missed |
+| Row | Limit | tt | slow | fast | Bench | Netlist | State |
+|---|---|---|---|---|---|---|---|
+| gain_high | 39 to 41 dB | 40.20 to 40.30 | 40.26 to 40.37 | 40.03 to 40.25 | ac | schematic, spice/sielu_channel.spice | met |
+| gain_low | 27 to 29 dB | 28.16 to 28.25 | 28.23 to 28.32 | 27.98 to 28.20 | ac | schematic, spice/sielu_channel.spice | met |
+| noise_high | at most 5 uVrms | 59.05 to 59.28 | 7.47 to 8.25 | 20.96 to 28.63 | noise | schematic, spice/sielu_channel.spice | missed, pending |
+| bandwidth_high | at least 5 kHz | 9.58 to 9.83 kHz | 7.90 to 8.04 kHz | 11.89 to 11.96 kHz | ac | schematic, spice/sielu_channel.spice | met |
+| thd_low | at most 1 % | 0.48 to 0.62 | 0.32 to 0.62 | 0.74 to 1.42 | thd | schematic, spice/sielu_channel.spice | missed at fast, 85 C, pending |
+| cmrr | at least 70 dB, worst of 30 samples | 65.95 to 74.19 | | | cmrr | schematic, spice/sielu_channel.spice | missed, pending |
+| power | at most 50 uW | 12.98 | | | power | schematic, spice/sielu_channel.spice | met |
+| function_typical | at most 1 dB gain error | 0.16 | | | tran | schematic, spice/sielu_channel.spice | met |
+| function_corners | at most 1 dB gain error | 0.16 | 0.25 | 0.25 | tran | schematic, spice/sielu_channel.spice | met |
+| startup | at most 200 us | 42.3 to 49.3 | 48.3 to 55.4 | 37.6 to 44.4 | startup | schematic, spice/sielu_channel.spice | met |
+| model_gain | at most 0.3 dB | | | | model |  | not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | logic, flow |  | not built, pending |
+| highpass_hot (stretch) | at most 1 Hz at 85 C | 14.1 | 0.89 | 17.9 | ac | schematic, spice/sielu_channel.spice | missed at tt and fast |
+| noise_high_stretch (stretch) | at most 3.5 uVrms | as noise_high | | | noise | schematic, spice/sielu_channel.spice | missed |
 
-The project adds rows of its own to the same configuration.
+The project adds rows of its own to the same configuration, from the same run.
 
-| Own row | Limit | Figures | Bench |
-|---|---|---|---|
-| cmrr_gain_high | every sample 39 to 41 dB | 21.6 to 41.1 dB at tt | cmrr |
-| cmrr_gain_low | every sample 27 to 29 dB | 25.4 to 29.0 dB at tt | cmrr |
-| startup_live_bias | drop across R 1.5 to 4 UT at the live operating point | 2.53 to 2.63 UT | startup |
-| startup_reached | end of the ramp within 2 % of the live value | 1.000 | startup |
-| thd_swing | 0.29 to 0.31 Vpp in the distortion run | 0.286 to 0.297 V | thd |
+| Own row | Limit | Figures | Bench | Netlist |
+|---|---|---|---|---|
+| cmrr_gain_high | every sample 39 to 41 dB | 39.82 to 40.62 dB at tt | cmrr | schematic, spice/sielu_channel.spice |
+| cmrr_gain_low | every sample 27 to 29 dB | 27.82 to 28.63 dB at tt | cmrr | schematic, spice/sielu_channel.spice |
+| startup_live_bias | drop across R 1.5 to 4 UT at the live operating point | 2.53 to 2.63 UT | startup | schematic, spice/sielu_channel.spice |
+| startup_reached | end of the ramp within 2 % of the live value | 1.000 at every corner | startup | schematic, spice/sielu_channel.spice |
+| thd_swing | 0.29 to 0.31 Vpp in the distortion run | 0.292 to 0.297 V | thd | schematic, spice/sielu_channel.spice |
 
-Two limits of the simulator shape these figures. ngspice finds no DC operating point with both input gates floating at most points, and then falls back to a transient operating point of 1 ms, where the gates are far from their DC level. The midband gain is therefore taken at the peak of the response, and the transient benches hold SETTLE from power-up and release it at 5 ms, as the control logic will after reset, which gives them a DC operating point. The high-pass corner, the gate-related noise terms and the mismatch rows still come from the fallback operating point except at fast, 85 C, and are listed with that reason. The design notes in doc/failures give the runs.
+The first of the three recorded attempts on noise_high (doc/attempts/noise_high) sweeps the input pair's unit and Cin up to 2 nF a side at fast, 85 C, and reaches 4.20 uVrms from the schematic by `.noise` at a DC operating point with 220/4 pair units and 2.0 nF a side; that point is not yet taken into the design. The noise bench also splits the input noise by kind and by block at each frequency of its spectra.
+
+Two limits of the simulator shape these figures. ngspice finds no DC operating point with both input gates floating at most points, and then falls back to a transient operating point of 1 ms, where the gates are far from their DC level. The midband gain is therefore taken at the peak of the response, and the transient benches hold SETTLE from power-up and release it at 5 ms, as the control logic will after reset, which gives them a DC operating point. The cmrr bench measures each mismatch sample in a transient of 1.7 s whose gates settle to their DC level before the signal starts. The high-pass corner and the gate-related noise terms still come from the fallback operating point except at fast, 85 C, and noise_high is listed with that reason. The design notes in doc/failures give the runs.
 
 ## Pins
 
