@@ -13,7 +13,7 @@ vsettle settle_drive 0 pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 .control
 set num_threads=1
 
-* first run: fundamental of the output at 1 mV, for an input of 150 mV differential output peak
+* first run at 1 mV: the output's fundamental gives the input for a 150 mV differential output peak
 tran 20u 20m 0 20u
 let phase = 2 * pi * 100 * time
 let vout_sine = v(outp,outn) * sin(phase)

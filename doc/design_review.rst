@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the findings of the review of the plan, the cases of a second review of the plan, and the faults that the first transistor-level build met. Every entry names the run that covers it. Figures are from the schematic at the typical corner unless a corner is named, from the runs of ``make sim``.
+The table holds the findings of the review of the plan, the cases of a second review of the plan, and the faults that the first transistor-level build met. Every entry names the bench or run that covers it. Figures are from the schematic, at the typical corner unless a corner is named, from ``signoff run signoff/sielu.toml`` on a clean clone on 2026-12-25 unless the entry or its note in doc/failures names another run.
 
 First review of the plan
 ------------------------

@@ -116,10 +116,53 @@ test settle-never {a record that ends away from the final value fails} -body {
 } -returnCodes error -match glob -result {*outside*}
 
 # noise by kind and block
+# The spectra case is a table, one vector a line; raw_case writes it as an ngspice ASCII raw
+# file in the test directory. edit is a command run on the list of value lines before they
+# are written, to make the garbled and short variants.
+proc raw_case {name {edit {}}} {
+    set vectors {}
+    set f [open [file join $::cases noise_spectra.txt]]
+    foreach line [split [read $f] \n] {
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] vector values
+        lappend vectors $vector $values
+    }
+    close $f
+    set count [llength [lindex $vectors 1]]
+    set lines [list "Title: noise spectra case" "Date: none" "Plotname: Noise Spectral Density Curves" \
+        "Flags: real" "No. Variables: [expr {[llength $vectors] / 2}]" "No. Points: $count" "Variables:"]
+    set index 0
+    foreach {vector values} $vectors {
+        lappend lines "\t$index\t$vector\tvoltage-density"
+        incr index
+    }
+    lappend lines "Values:"
+    set values {}
+    for {set point 0} {$point < $count} {incr point} {
+        set first 1
+        foreach {vector column} $vectors {
+            set value [format %.12e [lindex $column $point]]
+            lappend values [expr {$first ? " $point\t$value" : "\t$value"}]
+            set first 0
+        }
+    }
+    if {$edit ne {}} {
+        set values [{*}$edit $values]
+    }
+    return [makeFile [join [concat $lines $values] \n] $name]
+}
+proc garble {values} {
+    lset values 12 "\tnan-ish"
+    return $values
+}
+proc shorten {values} {
+    return [lrange $values 0 end-4]
+}
+
 set blocks {xdut.xcore.xbias bias xdut.xcore.xinput input xdut.xgain2 gain2 xdut.xbuffer buffer xdut logic}
 
 test noise-kinds {terms referred at their own frequency and split by kind} -body {
-    set split [measure::noise_split [measure::read_raw [file join $cases noise_spectra.raw]] $blocks *.xpseudo*]
+    set split [measure::noise_split [measure::read_raw [raw_case noise_spectra.raw]] $blocks *.xpseudo*]
     set result {}
     foreach kind {flicker thermal gate_shot pseudo_shot total} {
         lappend result $kind [format %.3f [expr {1e6 * [dict get $split $kind]}]]
@@ -128,7 +171,7 @@ test noise-kinds {terms referred at their own frequency and split by kind} -body
 } -result {flicker 1.732 thermal 2.121 gate_shot 1.225 pseudo_shot 1.414 total 3.245}
 
 test noise-blocks {terms split by block, device totals skipped, bench resistors as electrodes} -body {
-    set split [measure::noise_split [measure::read_raw [file join $cases noise_spectra.raw]] $blocks *.xpseudo*]
+    set split [measure::noise_split [measure::read_raw [raw_case noise_spectra.raw]] $blocks *.xpseudo*]
     set result {}
     foreach block {input gain2 electrodes bias} {
         lappend result $block [format %.3f [expr {1e6 * [dict get $split $block]}]]
@@ -153,11 +196,11 @@ test integrate-falling-frequency {frequencies that do not rise fail} -body {
 } -returnCodes error -match glob -result {*must rise*}
 
 test noise-garbled {a value that is no number fails} -body {
-    measure::read_raw [file join $cases noise_spectra_garbled.raw]
+    measure::read_raw [raw_case noise_spectra_garbled.raw garble]
 } -returnCodes error -match glob -result {*garbled value*}
 
 test noise-short {a file with fewer values than its header fails} -body {
-    measure::read_raw [file join $cases noise_spectra_short.raw]
+    measure::read_raw [raw_case noise_spectra_short.raw shorten]
 } -returnCodes error -match glob -result {*not 17 x 3*}
 
 test noise-missing {no file fails} -body {

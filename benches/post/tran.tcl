@@ -13,6 +13,6 @@ set handle [open [file join $env(SIGNOFF_DIR) tran_time.txt] r]
 set text [read $handle]
 close $handle
 if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
-    error "tran: no total time in tran_time.txt: $text"
+    error "tran: no transient analysis time in tran_time.txt: $text"
 }
 puts [format "tran_cpu_s = %.4g" $seconds]

@@ -1,6 +1,7 @@
 # usage: tclsh doc/attempts/noise_high/sweep.tcl ?work_folder? ?point ...?
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+source [file join $root benches lib measure.tcl]
 if {$argc > 0} {
     set work [file normalize [lindex $argv 0]]
 } else {
@@ -273,7 +274,7 @@ proc split_commands {point} {
     foreach name {pair_sq gate_sq channel_sq pseudo_sq} {
         append text "let $name = $name / gain_sq\n"
     }
-    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "set wr_singlescale\n"
     append text "wrdata spectra.txt total_sq pair_sq gate_sq channel_sq pseudo_sq\n"
     return $text
 }
@@ -394,49 +395,12 @@ proc need {values names deck} {
     }
 }
 
-proc read_columns {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    foreach line [lrange $lines 1 end] {
-        foreach name $names value [regexp -all -inline {\S+} $line] {
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
-# integral of a power density over the band, exact for a power law between samples
-proc band_power {freqs values} {
-    set sum 0.0
-    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
-        set f1 [lindex $freqs $k]
-        set f2 [lindex $freqs $k+1]
-        set y1 [expr {max([lindex $values $k], 0.0)}]
-        set y2 [expr {max([lindex $values $k+1], 0.0)}]
-        if {$y1 <= 0.0 || $y2 <= 0.0} {
-            set sum [expr {$sum + 0.5 * ($y1 + $y2) * ($f2 - $f1)}]
-            continue
-        }
-        set slope [expr {log($y2 / $y1) / log($f2 / $f1)}]
-        if {abs($slope + 1.0) < 1e-6} {
-            set sum [expr {$sum + $y1 * $f1 * log($f2 / $f1)}]
-        } else {
-            set sum [expr {$sum + $y1 * $f1 / ($slope + 1.0) * (pow($f2 / $f1, $slope + 1.0) - 1.0)}]
-        }
-    }
-    return $sum
-}
-
 # gate, pseudo-resistor, pair flicker, pair channel and the rest, in uVrms, scaled to ngspice's total
 proc split_terms {folder total_uv} {
-    set columns [read_columns [file join $folder spectra.txt]]
-    set freqs [dict get $columns frequency]
-    foreach name {total_sq pair_sq gate_sq channel_sq pseudo_sq} {
-        set power($name) [band_power $freqs [dict get $columns $name]]
+    set columns [measure::read_columns [file join $folder spectra.txt] 6]
+    set freqs [lindex $columns 0]
+    foreach name {total_sq pair_sq gate_sq channel_sq pseudo_sq} column [lrange $columns 1 end] {
+        set power($name) [measure::integrate_power $freqs $column]
     }
     set flicker [expr {max($power(pair_sq) - $power(gate_sq) - $power(channel_sq), 0.0)}]
     set rest [expr {max($power(total_sq) - $power(pair_sq) - $power(pseudo_sq), 0.0)}]

@@ -45,7 +45,7 @@ The project adds rows of its own to the same configuration, from the same run.
 
 The first of the three recorded attempts on noise_high (doc/attempts/noise_high) sweeps the input pair's unit and Cin up to 2 nF a side at fast, 85 C, and reaches 4.20 uVrms from the schematic by `.noise` at a DC operating point with 220/4 pair units and 2.0 nF a side; that point is not yet taken into the design. The noise bench also splits the input noise by kind and by block at each frequency of its spectra.
 
-Two limits of the simulator shape these figures. ngspice finds no DC operating point with both input gates floating at most points, and then falls back to a transient operating point of 1 ms, where the gates are far from their DC level. The midband gain is therefore taken at the peak of the response, and the transient benches hold SETTLE from power-up and release it at 5 ms, as the control logic will after reset, which gives them a DC operating point. The cmrr bench measures each mismatch sample in a transient of 1.7 s whose gates settle to their DC level before the signal starts. The high-pass corner and the gate-related noise terms still come from the fallback operating point except at fast, 85 C, and noise_high is listed with that reason. The design notes in doc/failures give the runs.
+A limit of the simulator shapes these figures. ngspice finds no DC operating point with both input gates floating at most points, and then falls back to a transient operating point of 1 ms, where the gates are far from their DC level. The midband gain is therefore taken at the peak of the response, and the transient benches hold SETTLE from power-up and release it at 5 ms, as the control logic will after reset, which gives them a DC operating point. The cmrr bench measures each mismatch sample in a transient of 1.7 s whose gates settle to their DC level before the signal starts. The high-pass corner and the gate-related noise terms still come from the fallback operating point except at fast, 85 C, and noise_high is listed with that reason. The design notes in doc/failures give the runs.
 
 ## Pins
 

@@ -4,7 +4,7 @@ The input-referred noise of the high range (noise_high, at most 5 uVrms from 1 H
 
 ## Runs
 
-Every noise figure comes from the schematic at the fast corner (ff MOS, resistors and capacitors at bcs, 1.3 V, 85 C), simulated with plain ngspice 45 outside signoff. The decks use the header that signoff writes (model libraries, corner sections, the configuration's options) and the kit's .spiceinit. The diode section is dio_ff, which has no effect because the channel contains no diode. The gain and power figures come from the same kind of run at tt (1.2 V, 27 C, typical libraries). The table was made by this record's sweep script on the netlists and benches of commit f9af592 (RD2 of 42 segments). `make attempt-noise` repeats it and writes every netlist and log under build/attempts/noise_high.
+Every noise figure comes from the schematic at the fast corner (ff MOS, resistors and capacitors at bcs, 1.3 V, 85 C), simulated with plain ngspice 45 outside signoff. The decks use the header that signoff writes (model libraries, corner sections, the configuration's options) and the kit's .spiceinit. The diode section is dio_ff, which has no effect because the channel contains no diode. The gain and power figures come from the same kind of run at tt (1.2 V, 27 C, typical libraries). The table was made by this record's sweep script on the netlists and benches of commit f9af592 (RD2 of 42 segments). `make attempt-noise` repeats it and writes every netlist and log under build/attempts/noise_high. The script has since taken the benches' own integration and file reading (benches/lib/measure.tcl) in place of its copies; point s2c2 run again with it on 2026-12-25 gave the same row and the same tt checks to every printed digit.
 
 Each point is a copy of sielu_input in which only the swept groups are rewritten: the Cin cells, the pair's units, the tail units with their cascodes, RD and the tap ladder. RD and the ladder scale against the tail current in whole segments, so the drain level, VCMI and the stage gain stay as drawn.
 
@@ -91,5 +91,5 @@ More tail current does not help. It raises VSG, and with it the overlap tunnelli
 
 - Only the fast corner at 85 C was run. The slow corner and -20 C were not run, and nothing is extracted.
 - The noise bench reports (a), which is met at s2c2 because Newton iteration found the DC point there. It read 66 uV at cin1000, 50 uV at s2u8 and 172 uV at s2u16, where it fell back twice. The row's figure is not trustworthy until the floating gates have a DC operating point in the bench.
-- The noise bench's split by kind scales every term by one ratio for the whole band and counts the pair's igig as gate shot noise. At the base point it gives 6.4 uV of pair channel noise and 12.6 uV of pair flicker, where the per-frequency split gives 2.4 uV and 8.7 uV.
+- When this sweep was run, the noise bench's split by kind scaled every term by one ratio for the whole band and counted the pair's igig as gate shot noise. At the base point it gave 6.4 uV of pair channel noise and 12.6 uV of pair flicker, where the per-frequency split gives 2.4 uV and 8.7 uV. The bench has since taken up the per-frequency split with igig counted as channel noise.
 - The pair's saturation margin (VSD - VDSsat) at the true DC point at fast, 85 C is 3.8 UT for the 220/4 unit and 3.1 UT as drawn. The ac bench at tt printed a smallest margin of 0.23 UT, among the source units, for both.
