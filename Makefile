@@ -19,17 +19,21 @@ sim:
 		case " $(BENCHES) " in *" $$bench "*) ;; \
 		*) echo "sim: no bench '$$bench'; the benches are: $(BENCHES)"; exit 2;; esac; \
 	done
-	@for bench in $(BENCH); do \
-		signoff sim $(MAIN) $$bench --corner $(CORNER) || exit 1; \
-	done
-	@$(MAKE) --no-print-directory table BENCH="$(BENCH)"
+	@missed=""; \
+	for bench in $(BENCH); do \
+		signoff sim $(MAIN) $$bench --corner $(CORNER) || missed="$$missed $$bench"; \
+	done; \
+	$(MAKE) --no-print-directory table BENCH="$(BENCH)" || missed="$$missed (a table is missing)"; \
+	if test -n "$$missed"; then echo "sim: rows missed or not measured in:$$missed"; exit 1; fi
 
 table:
 	@for bench in $(BENCH); do \
 		table=build/signoff/sielu.sim.$$bench/spec/table.md; \
-		test -f $$table || { echo "table: $$table is missing, run make sim"; exit 1; }; \
-		echo "## $$bench"; cat $$table; echo; \
-	done
+		echo "## $$bench"; \
+		if test -f $$table; then cat $$table; else echo "no table: the bench gave none, see build/signoff/sielu.sim.$$bench"; status=1; fi; \
+		echo; \
+	done; \
+	exit $${status:-0}
 
 test: unit signoff
 
@@ -45,9 +49,9 @@ signoff:
 lock:
 	signoff lock
 
-# first recorded attempt on the noise row: sweep of the input pair and Cin at fast, 85 C
+# recorded attempts on the noise row, at the settled gates; GRID=attempt1, attempt2 or attempt3
 attempt-noise:
-	tclsh doc/attempts/noise_high/sweep.tcl
+	tclsh benches/sweep/noise_high.tcl $(or $(GRID),attempt3)
 
 clean:
 	rm -rf build

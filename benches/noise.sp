@@ -1,5 +1,6 @@
 Sielu channel input-referred noise, high range
 .include lib/channel.sp
+.include lib/hold.sp
 
 vdd vdd 0 {vdd}
 * noise is referred to this source, so the figure is the differential input noise
@@ -11,10 +12,6 @@ vsettle settle_drive 0 0
 .control
 set num_threads=1
 
-* Newton may find no DC point with both gates floating, so the fallback transient runs 1 ms,
-* long enough for the bias to start at the slow corner
-optran 1 1 1 1u 1m 0
-op
 noise v(outp,outn) vinp dec 20 1 5k 1
 
 * spectra of every term, for the split by kind and block

@@ -9,11 +9,15 @@ XMC2 tail VBPC stack2 stack2 sg13_lv_pmos w=20u l=1u ng=2
 
 * signal pair, one pair unit a side
 * drains are crossed so the stage does not invert
-XMP OUTN INP tail tail sg13_lv_pmos w=110u l=2u ng=10
-XMN OUTP INN tail tail sg13_lv_pmos w=110u l=2u ng=10
+* The well is on VDD, not on the tail. Its body effect raises VSG2 most where VDD - VS2 is largest,
+* which lifts the source above the drains (7.3 UT of margin at slow, 1.1 V, 85 C, 3.1 UT at fast, 85 C,
+* was 2.2 UT) and brings THD at fast, 85 C from 1.42 % to 0.89 %. The smaller n raises the gain by
+* about 0.35 dB, and one RD2 segment less takes 0.2 dB of it back.
+XMP OUTN INP tail VDD sg13_lv_pmos w=110u l=2u ng=10
+XMN OUTP INN tail VDD sg13_lv_pmos w=110u l=2u ng=10
 
-* rd2, 42 segments a side: three sielu_rseg11 and nine loose unit segments, all the R segment of sielu_bias
-* two segments short of the planned 44, which centres both ranges' gain (40.6 dB and 28.6 dB with 44 at tt)
+* rd2, 41 segments a side: three sielu_rseg11 and eight loose unit segments, all the R segment of sielu_bias
+* three segments short of the planned 44, which centres both ranges' gain with the pair's well on VDD
 XRP1 OUTP RP1 VSS sielu_rseg11
 XRP2 RP1 RP2 VSS sielu_rseg11
 XRP3 RP2 RP3 VSS sielu_rseg11
@@ -24,8 +28,7 @@ XRP7 RP6 RP7 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRP8 RP7 RP8 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRP9 RP8 RP9 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRP10 RP9 RP10 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
-XRP11 RP10 RP11 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
-XRP12 RP11 VSS VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
+XRP11 RP10 VSS VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRN1 OUTN RN1 VSS sielu_rseg11
 XRN2 RN1 RN2 VSS sielu_rseg11
 XRN3 RN2 RN3 VSS sielu_rseg11
@@ -36,8 +39,7 @@ XRN7 RN6 RN7 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRN8 RN7 RN8 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRN9 RN8 RN9 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 XRN10 RN9 RN10 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
-XRN11 RN10 RN11 VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
-XRN12 RN11 VSS VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
+XRN11 RN10 VSS VSS rppd w=0.5u l=32u b=0 $ unit segment of sielu_rseg11
 
 * band-limit capacitor
 * 2 x 6 pF across the drains puts the pole near 9.6 kHz with rd2, and near 7.9 kHz at slow.

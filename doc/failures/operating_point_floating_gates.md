@@ -35,3 +35,15 @@ An abstol of 1e-15, set earlier in the hope of a DC solution, made every transie
 Fix so far: `rshunt=1e15` lets every transient operating point finish, the ac bench takes the midband gain at the peak of the response so that an unsettled high-pass corner cannot pull it down, and the gate-dependent figures (high-pass corner, gate rise, pseudo-resistor shot noise) are marked in the results as coming from the transient operating point. A true DC operating point of the floating gates is still open. A pseudo-resistor biased to a set conductance near 0.3 nS (0.5 Hz with 100 pF) would fix the high-pass corner by design and give the node a conductance that Newton iteration can solve; its noise trades against the shot noise it replaces, so it belongs to the noise attempts.
 
 The cmrr bench reaches the DC level in the other way: it holds SETTLE, releases it at 1 ms and runs 1.5 s before its tones start. At tt, 27 C the gates climb from VCMI (0.366 V) to 0.4997 V with a time constant near 0.3 s and are within 1 mV of it after 1 s. The differential mode settles more slowly, and its value depends on the time step: one mismatch sample ended with output offsets of 16.7 mV, 25.8 mV and 31.9 mV at maximum steps of 2 ms, 0.1 ms and 0.2 ms, and its CMRR read 57.3 dB at 2 ms against 69.8 dB to 72.8 dB at 0.2 ms and below. The bench uses 0.2 ms. The output still drifts slowly in the measuring windows: on the records of `signoff sim signoff/sielu.toml cmrr --corner tt` of 2026-12-25, shifting the window by 20 ms moves a sample's CMRR by up to 2.2 dB, and a least-squares fit of offset, trend and both tones moves it by up to 3 dB from the bench's figure, in either direction (sample 12: 65.95 dB by the bench, 65.1 dB to 68.3 dB by the fit). The cmrr row's figure is good to about 3 dB until the bench removes that drift.
+
+## The settled point that the benches use
+
+The ac, noise and cmrr benches now hold each gate through 1e18 H to a source and move the source until the net current into the gate is zero (bracket in 20 mV steps, then secant steps). Three faults of this search were met before it held:
+
+| fault | seen | fix |
+|---|---|---|
+| bracket steps of 50 mV | Newton failed at slow, 85 C, and the run took the transient fallback (hold at 62 % of the gate current) | 20 mV steps |
+| `alter vholdp dc = $&value` | the substitution prints six digits, so the source moved in 1 uV steps and the secant stalled with up to 1.2 % of the gate current left | `alter vholdp dc = value`, which takes the vector at full precision |
+| abstol=1e-14 reltol=1e-6 vntol=1e-9 for the secant steps | the held current jumped by 1.5 pA between two points 1 uV apart at fast, -20 C, one op fell back to the transient operating point in a mismatch sample, and `.noise` afterwards read a gain near zero at slow, -20 C (1e14 uVrms) | the bench's own tolerances throughout |
+
+With these fixes every one of the 27 ac points and 6 noise points settles with no transient fallback, the largest held current being 1.13 % of the gate current (slow, 1.1 V, 27 C), in runs `signoff sim signoff/sielu.toml ac` and `... noise` of 2026-12-25 on the schematic.
