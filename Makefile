@@ -4,7 +4,7 @@ BENCHES := ac noise thd cmrr power tran startup
 BENCH ?= $(BENCHES)
 CORNER ?= tt
 
-.PHONY: setup sim table test unit signoff lock attempt-noise clean
+.PHONY: setup sim table test unit signoff lock attempt-noise crossings clean
 
 # debian packages that the tests and scripts use
 setup:
@@ -52,6 +52,20 @@ lock:
 # recorded attempts on the noise row, at the settled gates; GRID=attempt1, attempt2 or attempt3
 attempt-noise:
 	tclsh benches/sweep/noise_high.tcl $(or $(GRID),attempt3)
+
+# the shortest bench of each block once at the crossing corners, outside CI; results in doc/crossings.md
+CROSSINGS := slow_cold:1.1:-20 fast_low_supply:1.1:85 slow_mos_fast_passives:1.2:27 fast_mos_slow_passives:1.2:27
+crossings:
+	@status=0; \
+	for point in $(CROSSINGS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		for bench in ac startup; do \
+			signoff sim benches/crossings/crossings.toml $$bench --corner $$1 --at vdd=$$2 --at temp=$$3 \
+				--out build/crossings/$$1.$$bench || status=1; \
+			echo "## $$1 $$bench"; cat build/crossings/$$1.$$bench/spec/table.md || status=1; echo; \
+		done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ First review of the plan
      - Gate tunnelling current of the ac-coupled input gates lifts the gates above VCMI, sets the high-pass corner and adds shot noise that exceeds the noise row.
      - blocks noise_high, its stretch and highpass_hot
      - Gate current is a term of the noise, headroom and high-pass budgets. VCMI moved to the drains' level (see below), which removes the gate-drain part. The noise row stays pending with its attempts.
-     - ac bench: ``gate_p_pa``, ``gate_n_pa``, ``gate_rise_p_mv``, ``gate_rise_n_mv``; noise bench: ``noise_gate_shot_uv``, ``noise_pseudo_shot_uv``
+     - ac and noise benches: ``gate_at_vcmi_p_pa``, ``gate_at_vcmi_n_pa``, ``gate_rise_p_mv``, ``gate_rise_n_mv``; noise bench: ``noise_gate_shot_uv``, ``noise_pseudo_shot_uv``
    * - 2
      - Flicker noise of a small input pair was under-budgeted.
      - blocks noise_high
@@ -76,7 +76,7 @@ Second review of the plan
    * - R1
      - The plan capped Cin at 100 pF a side, although gate shot noise falls as 1/Cin and no requirement limits area, so the noise row could be declared out of reach while still reachable.
      - could give up a reachable binding row
-     - The first recorded attempt swept Cin to 2 nF a side together with the pair's unit device and current. At fast, 85 C the row is met from about 1.5 nF with 220 um by 4 um units (4.20 uVrms at 2 nF), and missed at 1 nF (5.53 uVrms). The point is not yet in the design.
+     - The first recorded attempt swept Cin to 2 nF a side together with the pair's unit device and current. At fast, 85 C the row is met from about 1.5 nF with 220 um by 4 um units (4.20 uVrms at 2 nF), and missed at 1 nF (5.53 uVrms). That point needs about 2.7 mm2 of MIM, fifteen times the kit's rule MIM.gR for a whole chip (finding 10), so it can't be built and was not taken into the design. Attempts 2 and 3 stay inside the rule.
      - ``make attempt-noise``, recorded under doc/attempts/noise_high
    * - R2
      - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
@@ -86,8 +86,8 @@ Second review of the plan
    * - R3
      - The start-up row times the current against the last value of the run, so a bias that never starts passes.
      - a dead part passes the start-up row
-     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it. The drop across R reads 2.53 UT to 2.63 UT at all six start-up points, and every ramp ends at the live value. A throwaway copy with the start-up injector's gate tied to VSS, run by ``signoff sim signoff/sielu.toml startup --corner slow`` on 2026-12-25, still started in 48 us and 55 us: the 100 us ramp alone brings this multiplier out of its off state, so the dead state was not produced and the bench's failing path was not exercised by a circuit.
-     - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows ``startup_live_bias`` and ``startup_reached``
+     - The final value is taken from the live operating point at the same corner, checked against F n UT over R, and the bench fails when the ramp does not reach it. The drop across R reads 2.53 UT to 2.63 UT at all six start-up points, and every start ends at the live value. The multiplier leaves its zero-current state by itself on every supply ramp, from 10 ns to 1 s, even with the injector's gate tied to VSS, so the bench adds a release from the dead state at full supply, where only the start-up circuit moves it (14.6 us at tt, 85 C). The planted fault with the injector disabled fails the startup row at -20 C.
+     - startup bench: ``bias_vr_ut``, ``startup_final_ratio``, own rows ``startup_live_bias`` and ``startup_reached``; planted fault ``tests/faults/startup_injector_off.patch``; note in doc/failures
 
 Faults met in the first build
 -----------------------------
@@ -109,20 +109,58 @@ Faults met in the first build
    * - B2
      - ngspice finds no DC operating point with both input gates floating and falls back to a 10 us transient, which leaves the gates unsettled. The high-pass corner and the pseudo-resistor shot noise read high, most at -20 C.
      - figures that depend on the gates' DC are unreliable
-     - Still open for the ac and noise benches, which take the midband gain at the peak of the response and list the affected rows. The transient benches hold SETTLE from power-up and release it at 5 ms, so their operating point is a DC one, and the cmrr bench runs 1.5 s after that release so that the gates reach their DC level.
-     - note in doc/failures; pending row of noise_high
+     - The ac, noise and cmrr benches hold each gate through 1e18 H to a source that a search moves until the net current into the gate is zero, and print that current against the gate current at VCMI. No ac or noise point takes the transient fallback, and gain is read at 300 Hz. The transient benches hold SETTLE from power-up and release it, so their operating point is a DC one.
+     - own rows ``ac_gate_hold`` and ``noise_gate_hold`` (at most 2 %); note in doc/failures
    * - B3
      - The fallback operating point ramps the supplies for 10 us, and the bias needs about 50 us to start at slow, -20 C, so the ac bench read -92 dB there.
      - voids the gain rows at slow, -20 C
-     - The benches that need an operating point with floating gates let the fallback run 1 ms.
+     - At first the benches let the fallback run 1 ms. Since the gates are held at their settled level (B2), no ac or noise bench takes the fallback, and the nodesets start Newton from the live bias.
      - ac bench at slow, gain rows; note in doc/failures
    * - B4
      - The second pair's gate and drains sit at one level, so at fast, 85 C it has 1.6 UT of margin and compresses at 300 mVpp.
-     - blocks thd_low at fast, 85 C (2.15 %, then 1.42 % after B5)
-     - Partly made. A different gain split or a level shift between the stages is needed; listed for the corners step.
+     - blocked thd_low at fast, 85 C (2.15 %, then 1.42 % after B5)
+     - The second pair's well is tied to VDD (finding 12), which gives 0.89 % at fast, 85 C, and RD2 is 41 segments to keep both gains centred.
      - thd bench, own row ``thd_swing``; note in doc/failures
    * - B5
      - Both ranges came out 0.6 dB above their targets, so one of 30 mismatch samples read 41.007 dB.
      - blocks gain_high under mismatch
      - RD2 shortened from 44 to 42 segments, which centres both ranges (40.20 dB to 40.30 dB and 28.16 dB to 28.25 dB at tt).
      - ac bench, own rows ``cmrr_gain_high`` and ``cmrr_gain_low``; note in doc/failures
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 10
+     - The kit's rule MIM.gR (174,800 um2 of MIM on a whole chip) bounds Cin, and the first noise attempt's 2 nF point breaks it fifteen times.
+     - the noise row's only in-reach point is not buildable
+     - Cin and Cbw stay inside the rule (141,066 um2 with 16 cells a side). Noise attempts 2 and 3 stay inside it, and the first attempt's record says that its chosen point does not.
+     - the drawn core's DRC in ``signoff run signoff/sielu_core.toml``; doc/attempts/noise_high
+   * - 11
+     - The gate sits above VCMI by the pseudo-resistor's drop, about 0.2 V at slow, -20 C, so the input tail's margin at 1.1 V can vanish once the gates settle.
+     - gain rows and function at slow, 1.1 V
+     - Headroom is taken at the settled gate level. It reads 51.8 mV above the saturation of the tail's source and cascode units at slow, 1.1 V, -20 C, with the gates 212 mV above VCMI, so no replica VCMI was needed.
+     - ac bench ``tail_headroom_mv``, own row ``input_tail_headroom`` (at least 40 mV) at every gain point
+   * - 12
+     - A lower inversion coefficient for every unit lowers VSG2 at ff, 85 C and takes the second pair from 6.1 UT to 5.3 UT at rest.
+     - thd_low and gain at ff, 85 C
+     - The candidate was not taken. The second pair's well moved to VDD, which raises VSG2 and leaves the input tail alone. THD at fast, 85 C went from 1.42 % to 0.89 %, and the signal devices keep at least 3.1 UT at every gain point.
+     - ac bench ``sat_signal_min_ut``, own row ``signal_saturation`` (at least 2 UT); thd bench at every corner; note in doc/failures
+   * - 13
+     - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
+     - the settle function; output offset after reset and after every settle
+     - The recovery is measured and stated. After a release the output stays within 5 mV of its final level from 0.87 s on in the tt samples. The replica target was not built, because no row of the specification limits the recovery and the buffered replica adds its own offset and noise at the gates.
+     - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 1.5 s); note in doc/failures
+   * - 14
+     - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.
+     - gain at ff, 85 C in silicon; CMRR and offset figures understate
+     - Each sample's gain is taken small-signal at its own settled gates and held in both ranges at the fast corner as well as at typical. The datasheet says that gate-current mismatch is not modelled.
+     - cmrr bench, own rows ``cmrr_gain_high`` and ``cmrr_gain_low``
