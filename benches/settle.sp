@@ -17,6 +17,8 @@ set num_threads=1
 * The gates climb from VCMI to their DC level for seconds, and the last two seconds give the
 * output's final level. The transient resolves the gates to about 50 uV at reltol=1e-4, which is
 * 5 mV at the output, so its own end level stands for the DC one.
+* trapezoidal steps stop with timestep too small at the release in some samples, gear does not
+option method=gear
 tran 1u 8 0 5m uic
 let vout = v(outp) - v(outn)
 wrdata settle_wave.txt vout

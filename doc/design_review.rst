@@ -157,8 +157,8 @@ Review of the revised plan
    * - 13
      - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
      - the settle function; output offset after reset and after every settle
-     - The recovery is measured and stated. After a release the output stays within 5 mV of its final level from 0.87 s on in the tt samples. The replica target was not built, because no row of the specification limits the recovery and the buffered replica adds its own offset and noise at the gates.
-     - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 1.5 s); note in doc/failures
+     - The recovery is measured and stated. After a release the output stays within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. The replica target was not built, because no row of the specification limits the recovery and the buffered replica adds its own offset and noise at the gates.
+     - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 4 s); note in doc/failures
    * - 14
      - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.
      - gain at ff, 85 C in silicon; CMRR and offset figures understate

@@ -2,6 +2,6 @@
 
 The settle bench releases SETTLE at 20 ms and records the output for 8 s. The first version took the final level from the held-gate DC point and asked for 1 mV. At tt, sample 1 the output ended 5 mV from that level although the gates had stopped moving after 1.5 s (runs `signoff sim signoff/sielu.toml settle --corner tt --samples 2` of 2026-12-25, schematic).
 
-Cause: at reltol=1e-4 the transient resolves each gate to about 50 uV, and the gain of 100 ahead of the output turns that into about 5 mV. The output also wanders by up to 2 mV in the last seconds. A transient at reltol=1e-5 stops with timestep too small at the release edge, and trtol=1 leaves the wander unchanged.
+Cause: at reltol=1e-4 the transient resolves each gate to about 50 uV, and the gain of 100 ahead of the output turns that into about 5 mV. The output also wanders by up to 2 mV in the last seconds. A transient at reltol=1e-5 stops with timestep too small at the release edge, and trtol=1 leaves the wander unchanged. With the trapezoidal method one of ten samples also stopped at the release edge, so the bench uses gear.
 
-Fix: the final level is the mean of the record's last two seconds, which must stay within the band, and the band is 5 mV (50 uV at the input in the high range). At tt the output recovers in 0.87 s in both samples. At slow, -20 C the output of one sample still wandered between -12 mV and -45 mV over the 8 s, so the recovery is stated only at tt, where the mismatch samples run.
+Fix: the final level is the mean of the record's last two seconds, which must stay within the band, and the band is 5 mV (50 uV at the input in the high range). Over the ten tt samples the output recovers in 0.50 s to 2.88 s (run `signoff sim signoff/sielu.toml settle` of 2026-12-25, schematic). The slowest samples are those with the largest final offset, and in them the output also wanders by about 3 mV after the main recovery, so the figure of such a sample is good to about a second. A 0.1 s moving average, tried on the same records, did not remove the wander. At slow, -20 C the output of one sample still wandered between -12 mV and -45 mV over the 8 s, so the recovery is stated only at tt, where the mismatch samples run.
