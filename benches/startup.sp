@@ -11,12 +11,17 @@ vrange range_drive 0 0
 * operating point is a true DC one, where the multiplier is found live
 vsettle settle_drive 0 dc {vdd} pwl(0 0 100u {vdd})
 
-* The multiplier leaves its zero-current state by itself on every ramp, because that state has a
-* loop gain of K in weak inversion. The dead state is still a DC solution, so the last run holds
-* the pmos gates at the supply for its operating point and releases them at 0 s; only the
-* start-up circuit moves the multiplier out of it within the row's time.
-.param dead_vg=0
-.ic v(xdut.xcore.xbias.vg)={dead_vg}
+* A transient with uic starts a node from its nodeset unless it has an initial condition too, so
+* every nodeset node gets one. The multiplier leaves its zero-current state by itself on every ramp,
+* because that state has a loop gain of K in weak inversion. The dead state is still a DC
+* solution, so the last run holds the bias at it for its operating point (pmos gates and sources
+* at the supply, nmos gates at 0 V) and releases it at 0 s; only the start-up circuit moves the
+* multiplier out of it within the row's time.
+.param dead_high=0
+.ic v(xdut.xcore.xbias.vg)={dead_high} v(xdut.xcore.xbias.vs8)={dead_high}
+.ic v(xdut.vbp)={dead_high} v(xdut.vbpc)={dead_high} v(xdut.xcore.xinput.tail)={dead_high}
+.ic v(xdut.xcore.xbias.vnc)=0 v(xdut.xcore.xbias.vn)=0 v(xdut.xcore.xinput.vcmi)=0
+.ic v(xdut.xcore.xinput.gp)=0 v(xdut.xcore.xinput.gn)=0 v(xdut.x1p)=0 v(xdut.x1n)=0
 
 .control
 set num_threads=1
@@ -40,7 +45,7 @@ tran 1u 10.4m 0 2u uic
 let vr = v(vdd) - v(xdut.xcore.xbias.vs8)
 wrdata startup_slow_wave.txt vr
 
-alterparam dead_vg = $supply_final
+alterparam dead_high = $supply_final
 reset
 alter @vsupply[pwl] = [ 0 $supply_final 1 $supply_final ]
 alter @vsettle[pwl] = [ 0 $supply_final 1 $supply_final ]

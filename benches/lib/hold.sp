@@ -8,167 +8,6 @@ vholdp holdp 0 0.4
 vholdn holdn 0 0.4
 
 .control
-set num_threads=1
-
-* gate current with the pseudo-resistors at zero drop
-op
-let hold_read = v(xdut.xcore.xinput.vcmi)
-set hold_plot = $curplot
-setplot const
-let vcmi = {$hold_plot}.hold_read
-destroy {$hold_plot}
-alter vholdp dc = vcmi
-alter vholdn dc = vcmi
-op
-let hold_read_p = i(vholdp)
-let hold_read_n = i(vholdn)
-set hold_plot = $curplot
-setplot const
-let gate_at_vcmi_p = {$hold_plot}.hold_read_p
-let gate_at_vcmi_n = {$hold_plot}.hold_read_n
-destroy {$hold_plot}
-let tol_p = 1e-3 * abs(gate_at_vcmi_p)
-let tol_n = 1e-3 * abs(gate_at_vcmi_n)
-
-* bracket: step away from vcmi in the direction the current pushes the gate
-let step = 0.02
-let lo_p = vcmi
-let lo_n = vcmi
-let flo_p = gate_at_vcmi_p
-let flo_n = gate_at_vcmi_n
-let dir_p = 1
-let dir_n = 1
-if gate_at_vcmi_p < 0
-  let dir_p = -1
-end
-if gate_at_vcmi_n < 0
-  let dir_n = -1
-end
-let hi_p = lo_p + dir_p * step
-let hi_n = lo_n + dir_n * step
-let open_p = 1
-let open_n = 1
-let count = 0
-while count < 40
-  alter vholdp dc = hi_p
-  alter vholdn dc = hi_n
-  op
-  let hold_read_p = i(vholdp)
-  let hold_read_n = i(vholdn)
-  set hold_plot = $curplot
-  setplot const
-  let fhi_p = {$hold_plot}.hold_read_p
-  let fhi_n = {$hold_plot}.hold_read_n
-  destroy {$hold_plot}
-  if open_p > 0
-    if fhi_p * flo_p < 0
-      let open_p = 0
-    else
-      let lo_p = hi_p
-      let flo_p = fhi_p
-      let hi_p = hi_p + dir_p * step
-    end
-  end
-  if open_n > 0
-    if fhi_n * flo_n < 0
-      let open_n = 0
-    else
-      let lo_n = hi_n
-      let flo_n = fhi_n
-      let hi_n = hi_n + dir_n * step
-    end
-  end
-  if open_p + open_n = 0
-    break
-  end
-  let count = count + 1
-end
-
-* secant on each gate from the two latest points, kept inside the bracket, because the gates
-* share the pair's tail and a stale bracket end would stall regula falsi
-let vp = lo_p
-let vn = lo_n
-let fp = flo_p
-let fn = flo_n
-let vp_next = hi_p
-let vn_next = hi_n
-let fp_next = fhi_p
-let fn_next = fhi_n
-let count = 0
-while count < 30
-  let dp = fp_next - fp
-  let dn = fn_next - fn
-  let vp_new = (vp + vp_next) / 2
-  let vn_new = (vn + vn_next) / 2
-  if abs(dp) > 0
-    let vp_new = vp_next - fp_next * (vp_next - vp) / dp
-  end
-  if abs(dn) > 0
-    let vn_new = vn_next - fn_next * (vn_next - vn) / dn
-  end
-  if (vp_new - lo_p) * (vp_new - hi_p) > 0
-    let vp_new = (lo_p + hi_p) / 2
-  end
-  if (vn_new - lo_n) * (vn_new - hi_n) > 0
-    let vn_new = (lo_n + hi_n) / 2
-  end
-  let vp = vp_next
-  let vn = vn_next
-  let fp = fp_next
-  let fn = fn_next
-  let vp_next = vp_new
-  let vn_next = vn_new
-  alter vholdp dc = vp_next
-  alter vholdn dc = vn_next
-  op
-  let hold_read_p = i(vholdp)
-  let hold_read_n = i(vholdn)
-  set hold_plot = $curplot
-  setplot const
-  let fp_next = {$hold_plot}.hold_read_p
-  let fn_next = {$hold_plot}.hold_read_n
-  destroy {$hold_plot}
-  if fp_next * flo_p > 0
-    let lo_p = vp_next
-    let flo_p = fp_next
-  else
-    let hi_p = vp_next
-  end
-  if fn_next * flo_n > 0
-    let lo_n = vn_next
-    let flo_n = fn_next
-  else
-    let hi_n = vn_next
-  end
-  if abs(fp_next) < tol_p
-    if abs(fn_next) < tol_n
-      break
-    end
-  end
-  let count = count + 1
-end
-let vp = vp_next
-let vn = vn_next
-let fp = fp_next
-let fn = fn_next
-
-* evidence: the holding current against the gate current at vcmi
-let gate_pa = 1e12 * max(abs(gate_at_vcmi_p), abs(gate_at_vcmi_n))
-let hold_pct = 100 * max(abs(fp) / abs(gate_at_vcmi_p), abs(fn) / abs(gate_at_vcmi_n))
-let hold_p_pa = 1e12 * fp
-let hold_n_pa = 1e12 * fn
-let gate_at_vcmi_p_pa = 1e12 * gate_at_vcmi_p
-let gate_at_vcmi_n_pa = 1e12 * gate_at_vcmi_n
-let gate_rise_p_mv = 1e3 * (vp - vcmi)
-let gate_rise_n_mv = 1e3 * (vn - vcmi)
-echo "gate_at_vcmi_p_pa = $&gate_at_vcmi_p_pa"
-echo "gate_at_vcmi_n_pa = $&gate_at_vcmi_n_pa"
-echo "hold_p_pa = $&hold_p_pa"
-echo "hold_n_pa = $&hold_n_pa"
-echo "hold_pct = $&hold_pct"
-echo "gate_rise_p_mv = $&gate_rise_p_mv"
-echo "gate_rise_n_mv = $&gate_rise_n_mv"
-
-* the settled point stays the current plot for the bench
-op
+set hold_vcmi = xdut.xcore.xinput.vcmi
 .endc
+.include hold_search.sp

@@ -14,5 +14,10 @@ foreach {record ramp_end} {startup_wave.txt 0 startup_slow_wave.txt 10e-3 startu
             lappend level $v
         }
     }
-    puts [format "settle_us = %.4g" [expr {1e6 * [measure::settle_time $after $level $operating 0.02]}]]
+    # a start that never reaches the live point reads as the record's length, above the row's limit
+    if {abs([lindex $level end] - $operating) > 0.02 * abs($operating)} {
+        puts [format "settle_us = %.4g" [expr {1e6 * [lindex $after end]}]]
+    } else {
+        puts [format "settle_us = %.4g" [expr {1e6 * [measure::settle_time $after $level $operating 0.02]}]]
+    }
 }
