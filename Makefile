@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sielu.toml
-BENCHES := ac noise thd cmrr power tran startup
+BENCHES := ac noise thd cmrr power tran settle startup
 BENCH ?= $(BENCHES)
 CORNER ?= tt
 
