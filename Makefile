@@ -4,13 +4,13 @@ BENCHES := ac noise thd cmrr power tran settle startup
 BENCH ?= $(BENCHES)
 CORNER ?= tt
 
-.PHONY: setup sim table test unit signoff lock attempt-noise crossings clean
+.PHONY: setup sim table test unit signoff lock layout layout-picture attempt-noise crossings clean
 
 # debian packages that the tests and scripts use
 setup:
 	@if ! dpkg -s tcl tcllib make >/dev/null 2>&1; then \
 		apt-get update && apt-get install -y tcl tcllib make; fi
-	@for tool in ngspice signoff tclsh; do \
+	@for tool in ngspice signoff tclsh magic klayout; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; done
 
 # every bench at one corner through signoff, then the results table
@@ -40,7 +40,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "test: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
@@ -48,6 +48,14 @@ signoff:
 
 lock:
 	signoff lock
+
+# the drawn core into build/gds/sielu_core.gds, from the kit's generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sielu_core.tcl < /dev/null
+
+# the picture in doc/, after a change to the layout
+layout-picture: layout
+	klayout -zz -r layout/sielu_core_kit.py -rd root=. -rd step=png
 
 # recorded attempts on the noise row, at the settled gates; GRID=attempt1, attempt2 or attempt3
 attempt-noise:

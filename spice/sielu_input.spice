@@ -36,13 +36,6 @@ XCN14 GN INN cap_cmim w=64.5u l=64.5u
 XCN15 GN INN cap_cmim w=64.5u l=64.5u
 XCN16 GN INN cap_cmim w=64.5u l=64.5u
 
-* bottom plate and input routing, wire load estimate
-CWIP INP VSS 1p
-CWIN INN VSS 1p
-* gate routing, wire load estimate
-CWGP GP VSS 0.1p
-CWGN GN VSS 0.1p
-
 * pseudo-resistors to vcmi
 * each unit is an antiparallel pair, because the net gate current changes sign over the corners.
 * 1u by 20u keeps the zero-bias leakage well below the gate current and the vth mismatch near 0.5 mV.
@@ -132,7 +125,5 @@ XRV1 VCMI RV1 VSS sielu_rseg11
 XRV2 RV1 RV2 VSS sielu_rseg11
 XRV3 RV2 RV3 VSS sielu_rseg11
 XRV4 RV3 VSS VSS sielu_rseg11
-* vcmi routing to both gate pairs, wire load estimate
-CWV VCMI VSS 0.2p
 
 .ends sielu_input
