@@ -1,36 +1,48 @@
-Sielu channel common-mode rejection, gain and offset of one mismatch sample, with the gates settled
+Sielu channel common-mode rejection, gain and offset of one mismatch sample at its settled gates
 .include lib/channel.sp
+.include lib/hold.sp
 
 vdd vdd 0 {vdd}
+vcm cm body dc 0 ac 0
+vinp ep cm dc 0 ac 0.5
+vinn en cm dc 0 ac 0.5 180
+vrange range_drive 0 {vdd}
+vsettle settle_drive 0 0
 
-* 1 mV differential at 100 Hz and 20 mV common mode at 50 Hz, both from 1.5 s
-vcm cm body dc 0 sin(0 20m 50 1.5)
-vinp ep cm dc 0 sin(0 0.5m 100 1.5)
-vinn en cm dc 0 sin(0 -0.5m 100 1.5)
-
-* high range until 1.6 s, then low
-vrange range_drive 0 pwl(0 {vdd} 1.6 {vdd} 1.6000001 0)
-
-* The gates start on VCMI with settle held, as after reset, and climb to their DC level through the
-* pseudo-resistors in about a second. No operating point of ngspice reaches that level, and the
-* pseudo-resistors' mismatch only shows there.
-vsettle settle_drive 0 pwl(0 {vdd} 1m {vdd} 1.0001m 0)
+* The common-mode leak follows the difference of the two gates' pseudo-resistor currents, so the
+* held point needs those currents to about 0.1%. The default abstol leaves 0.1 pA of noise in them,
+* and abstol at 1e-14 or below sends some operating points to a false state, so this value is kept.
+.option abstol=1e-13 reltol=1e-6 vntol=1e-9
 
 .control
 set num_threads=1
-tran 1m 1.7 0 0.2m
-let vdm = v(ep,en)
-let vcm = v(cm,body)
-let vout = v(outp,outn)
+set wr_singlescale
 
-* offsets over whole periods of both tones
-meas tran offset_high avg vout from=1.4 to=1.5
-meas tran offset_low avg vout from=1.64 to=1.68
-let offset_high_mv = offset_high * 1e3
-let offset_low_mv = offset_low * 1e3
-echo "offset_high_mv = $&offset_high_mv"
-echo "offset_low_mv = $&offset_low_mv"
+* The mismatch of the two gates' pseudo-resistors and gate currents only shows with each gate at
+* its own DC level, which the hold finds before this block runs. Every figure below is small-signal
+* at that point, so no settling tail of the gates reaches the output.
+foreach range high low
 
-wrdata cmrr_wave.txt vdm vcm vout
+  * output offset at the settled point
+  op
+  let offset_mv = 1e3 * (v(outp) - v(outn))
+  echo "offset_{$range}_mv = $&offset_mv"
+
+  * differential drive, then common mode, each from the source to the adc input
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = 0.5
+  alter @vcm[acmag] = 0
+  ac lin 6 50 300
+  let differential = (v(outp) - v(outn)) / (v(ep) - v(en))
+  set differential_plot = $curplot
+  alter @vinp[acmag] = 0
+  alter @vinn[acmag] = 0
+  alter @vcm[acmag] = 1
+  ac lin 6 50 300
+  let common = (v(outp) - v(outn)) / (v(cm) - v(body))
+  wrdata cmrr_{$range}.txt {$differential_plot}.differential common
+
+  alter vrange dc = 0
+end
 .endc
 .end

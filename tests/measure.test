@@ -231,4 +231,90 @@ test terms-garbled {a value that is no number fails} -body {
     measure::read_terms [file join $cases noise_terms_garbled.txt]
 } -returnCodes error -match glob -result {*no name = value line*}
 
+# ac response, gain and common-mode rejection
+test ac-value-point {the value at an analysed frequency comes back} -body {
+    lassign [measure::read_columns [file join $cases cmrr_ac.txt] 5] frequency re im
+    measure::ac_value $frequency $re $im 300
+} -result {1.9200000000e+02 5.6000000000e+01}
+
+test ac-value-first {the first analysed point is found too} -body {
+    lassign [measure::read_columns [file join $cases cmrr_ac.txt] 5] frequency re im
+    measure::ac_value $frequency $re $im 50
+} -result {6.0000000000e+01 8.0000000000e+01}
+
+test ac-value-between {a frequency between the analysed points fails} -body {
+    lassign [measure::read_columns [file join $cases cmrr_ac.txt] 5] frequency re im
+    measure::ac_value $frequency $re $im 75
+} -returnCodes error -match glob -result {*no analysed point at 75 Hz*}
+
+test ac-value-length {columns of unequal length fail} -body {
+    measure::ac_value {50 100} {1 2} {0} 50
+} -returnCodes error -match glob -result {*differ in length*}
+
+test ac-short {a response without its common-mode imaginary part fails} -body {
+    measure::read_columns [file join $cases cmrr_ac_short.txt] 5
+} -returnCodes error -match glob -result {*4 columns, not 5*}
+
+test gain-db-magnitude {a gain of 60 + 80j reads 40 dB} -body {
+    format %.4f [measure::gain_db {60 80}]
+} -result 40.0000
+
+test gain-db-double {twice that gain reads 6.02 dB more} -body {
+    format %.4f [measure::gain_db {192 56}]
+} -result 46.0206
+
+test gain-db-inverted {an inverted gain fails} -body {
+    measure::gain_db {-100 5}
+} -returnCodes error -match glob -result {*inverted or in quadrature*}
+
+test gain-db-garbled {a gain that is no complex pair fails} -body {
+    measure::gain_db {100}
+} -returnCodes error -match glob -result {*no complex pair*}
+
+test gain-db-text {a part that is no number fails} -body {
+    measure::gain_db {100 x}
+} -returnCodes error -match glob -result {*not numeric*}
+
+test gain-db-nan {a part that is nan fails} -body {
+    measure::gain_db {nan 1}
+} -returnCodes error -match glob -result {*not numeric*}
+
+test cmrr-known {100 against 0.01 reads 80 dB} -body {
+    format %.2f [measure::cmrr_db {60 80} {0.006 -0.008}]
+} -result 80.00
+
+test cmrr-swapped {swapped gains read negative} -body {
+    format %.2f [measure::cmrr_db {0.006 -0.008} {60 80}]
+} -result -80.00
+
+test cmrr-case {the case file reads 80 dB at 50 Hz, not the 86 dB of its 300 Hz gain} -body {
+    lassign [measure::read_columns [file join $cases cmrr_ac.txt] 5] frequency dre dim cre cim
+    format %.2f [measure::cmrr_db [measure::ac_value $frequency $dre $dim 50] \
+        [measure::ac_value $frequency $cre $cim 50]]
+} -result 80.00
+
+test cmrr-no-leak {a zero common-mode gain fails} -body {
+    measure::cmrr_db {60 80} {0 0}
+} -returnCodes error -match glob -result {*no common-mode gain*}
+
+test cmrr-garbled {a common-mode gain that is no pair fails} -body {
+    measure::cmrr_db {60 80} {0.01}
+} -returnCodes error -match glob -result {*no complex pair*}
+
+test lowest-second {the lower figure is found when it comes second} -body {
+    measure::lowest {high 76.91 low 66.78}
+} -result {low 66.78}
+
+test lowest-first {the lower figure is found when it comes first} -body {
+    measure::lowest {high 66.78 low 76.91}
+} -result {high 66.78}
+
+test lowest-garbled {a value that is no number fails} -body {
+    measure::lowest {high 76.91 low nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test lowest-odd {a name without a value fails} -body {
+    measure::lowest {high 76.91 low}
+} -returnCodes error -match glob -result {*no list of names and values*}
+
 cleanupTests

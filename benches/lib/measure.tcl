@@ -3,7 +3,8 @@
 
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
-        gain_error_db settle_time read_terms read_raw integrate_power noise_split
+        gain_error_db settle_time read_terms read_raw integrate_power noise_split \
+        finite complex_pair ac_value gain_db cmrr_db lowest
 }
 
 # read a wrdata file into a list of columns
@@ -412,4 +413,75 @@ proc measure::noise_split {raw blocks pseudo_pattern} {
         dict set result $block [expr {sqrt($power)}]
     }
     return $result
+}
+
+# true for a number that is neither nan nor infinite
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}
+}
+
+# a complex gain {re im} of finite parts, or an error
+proc measure::complex_pair {gain} {
+    if {[llength $gain] != 2} {
+        error "measure: gain $gain is no complex pair"
+    }
+    foreach part $gain {
+        if {![measure::finite $part]} {
+            error "measure: gain $gain is not numeric"
+        }
+    }
+    return $gain
+}
+
+# complex value {re im} of an ac response at frequency f, which must be one
+# of the analysed points
+proc measure::ac_value {frequency re im f} {
+    if {[llength $frequency] == 0 || [llength $frequency] != [llength $re]
+            || [llength $frequency] != [llength $im]} {
+        error "measure: frequency, real and imaginary parts differ in length"
+    }
+    foreach point $frequency real $re imaginary $im {
+        if {abs($point - $f) <= 1e-6 * abs($f)} {
+            return [list $real $imaginary]
+        }
+    }
+    error "measure: no analysed point at $f Hz"
+}
+
+# magnitude in dB of a complex gain {re im}; an inverted gain, or one turned
+# by 90 degrees or more, fails
+proc measure::gain_db {gain} {
+    lassign [measure::complex_pair $gain] re im
+    if {$re <= 0.0} {
+        error "measure: gain $gain is inverted or in quadrature"
+    }
+    return [expr {20.0 * log10(hypot($re, $im))}]
+}
+
+# differential over common-mode gain in dB, both complex {re im}
+proc measure::cmrr_db {differential common} {
+    lassign [measure::complex_pair $differential] dre dim
+    lassign [measure::complex_pair $common] cre cim
+    set leak [expr {hypot($cre, $cim)}]
+    if {$leak == 0.0} {
+        error "measure: no common-mode gain"
+    }
+    return [expr {20.0 * log10(hypot($dre, $dim) / $leak)}]
+}
+
+# name and value of the lowest of a list of names and values
+proc measure::lowest {figures} {
+    if {[llength $figures] == 0 || [llength $figures] % 2} {
+        error "measure: figures $figures are no list of names and values"
+    }
+    set worst {}
+    foreach {name value} $figures {
+        if {![measure::finite $value]} {
+            error "measure: $name is $value, not a number"
+        }
+        if {$worst eq {} || $value < [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
 }
