@@ -11,7 +11,8 @@ vsettle settle_drive 0 0
 
 * The common-mode leak follows the difference of the two gates' pseudo-resistor currents, so the
 * held point needs those currents to about 0.1%. The default abstol leaves 0.1 pA of noise in them,
-* and abstol at 1e-14 or below sends some operating points to a false state, so this value is kept.
+* 1e-14 sends some operating points to a false state, and 3e-14 left more samples held to worse
+* than 0.5% than this value does.
 .option abstol=1e-13 reltol=1e-6 vntol=1e-9
 
 .control

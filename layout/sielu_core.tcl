@@ -597,7 +597,7 @@ if {[catch {
     set cascode_unit {w 10 l 1 nf 2}
     set mirror_cascode {w 10 l 5 nf 2}
     set mirror_unit {w 2 l 20 nf 1}
-    set pseudo {w 1 l 20 nf 1}
+    set pseudo {w 3 l 60 nf 1}
 
     lassign [resistor_row 0 0] y right
 

@@ -38,15 +38,17 @@ XCN16 GN INN cap_cmim w=64.5u l=64.5u
 
 * pseudo-resistors to vcmi
 * each unit is an antiparallel pair, because the net gate current changes sign over the corners.
-* 1u by 20u keeps the zero-bias leakage well below the gate current and the vth mismatch near 0.5 mV.
-XMRP1A VCMI VCMI GP GP sg13_lv_pmos w=1u l=20u ng=1
-XMRP1B GP GP VCMI GP sg13_lv_pmos w=1u l=20u ng=1
-XMRP2A VCMI VCMI GP GP sg13_lv_pmos w=1u l=20u ng=1
-XMRP2B GP GP VCMI GP sg13_lv_pmos w=1u l=20u ng=1
-XMRN1A VCMI VCMI GN GN sg13_lv_pmos w=1u l=20u ng=1
-XMRN1B GN GN VCMI GN sg13_lv_pmos w=1u l=20u ng=1
-XMRN2A VCMI VCMI GN GN sg13_lv_pmos w=1u l=20u ng=1
-XMRN2B GN GN VCMI GN sg13_lv_pmos w=1u l=20u ng=1
+* 3u by 60u keeps the zero-bias leakage of 1u by 20u, well below the gate current, and brings the
+* vth mismatch down to 0.16 mV. A gate offset splits the two gate currents, and with them the
+* pseudo-resistors' conductances, which turns common mode into differential at 50 Hz.
+XMRP1A VCMI VCMI GP GP sg13_lv_pmos w=3u l=60u ng=1
+XMRP1B GP GP VCMI GP sg13_lv_pmos w=3u l=60u ng=1
+XMRP2A VCMI VCMI GP GP sg13_lv_pmos w=3u l=60u ng=1
+XMRP2B GP GP VCMI GP sg13_lv_pmos w=3u l=60u ng=1
+XMRN1A VCMI VCMI GN GN sg13_lv_pmos w=3u l=60u ng=1
+XMRN1B GN GN VCMI GN sg13_lv_pmos w=3u l=60u ng=1
+XMRN2A VCMI VCMI GN GN sg13_lv_pmos w=3u l=60u ng=1
+XMRN2B GN GN VCMI GN sg13_lv_pmos w=3u l=60u ng=1
 
 * settle switches
 * minimum width, so the off leakage stays near 0.2 pA at fast 85 C

@@ -20,11 +20,18 @@ setplot const
 let gate_at_vcmi_p = {$hold_plot}.hold_read_p
 let gate_at_vcmi_n = {$hold_plot}.hold_read_n
 destroy {$hold_plot}
-let tol_p = 1e-3 * abs(gate_at_vcmi_p)
-let tol_n = 1e-3 * abs(gate_at_vcmi_n)
+* a bench may set hold_tolerance (of the gate current) and hold_step (in V) before the search
+if $?hold_tolerance = 0
+  set hold_tolerance = 1e-3
+end
+if $?hold_step = 0
+  set hold_step = 0.02
+end
+let tol_p = $hold_tolerance * abs(gate_at_vcmi_p)
+let tol_n = $hold_tolerance * abs(gate_at_vcmi_n)
 
 * bracket: step away from vcmi in the direction the current pushes the gate
-let step = 0.02
+let step = $hold_step
 let lo_p = vcmi
 let lo_n = vcmi
 let flo_p = gate_at_vcmi_p
@@ -87,6 +94,18 @@ let vp_next = hi_p
 let vn_next = hi_n
 let fp_next = fhi_p
 let fn_next = fhi_n
+let best_vp = vp_next
+let best_vn = vn_next
+let best_fp = fp_next
+let best_fn = fn_next
+if abs(fp) < abs(best_fp)
+  let best_vp = vp
+  let best_fp = fp
+end
+if abs(fn) < abs(best_fn)
+  let best_vn = vn
+  let best_fn = fn
+end
 let count = 0
 while count < 30
   let dp = fp_next - fp
@@ -121,6 +140,14 @@ while count < 30
   let fp_next = {$hold_plot}.hold_read_p
   let fn_next = {$hold_plot}.hold_read_n
   destroy {$hold_plot}
+  if abs(fp_next) < abs(best_fp)
+    let best_vp = vp_next
+    let best_fp = fp_next
+  end
+  if abs(fn_next) < abs(best_fn)
+    let best_vn = vn_next
+    let best_fn = fn_next
+  end
   if fp_next * flo_p > 0
     let lo_p = vp_next
     let flo_p = fp_next
@@ -140,13 +167,17 @@ while count < 30
   end
   let count = count + 1
 end
-let vp = vp_next
-let vn = vn_next
-let fp = fp_next
-let fn = fn_next
+* the best point seen, because near the zero the readings carry solver noise; the evidence is read
+* again at that point, which stays the current plot for the bench
+let vp = best_vp
+let vn = best_vn
+alter vholdp dc = vp
+alter vholdn dc = vn
+op
+let fp = i(vholdp)
+let fn = i(vholdn)
 
 * evidence: the holding current against the gate current at vcmi
-let gate_pa = 1e12 * max(abs(gate_at_vcmi_p), abs(gate_at_vcmi_n))
 let hold_pct = 100 * max(abs(fp) / abs(gate_at_vcmi_p), abs(fn) / abs(gate_at_vcmi_n))
 let hold_p_pa = 1e12 * fp
 let hold_n_pa = 1e12 * fn
@@ -161,7 +192,4 @@ echo "hold_n_pa = $&hold_n_pa"
 echo "hold_pct = $&hold_pct"
 echo "gate_rise_p_mv = $&gate_rise_p_mv"
 echo "gate_rise_n_mv = $&gate_rise_n_mv"
-
-* the settled point stays the current plot for the bench
-op
 .endc
