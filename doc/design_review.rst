@@ -142,7 +142,7 @@ Review of the revised plan
    * - 10
      - The kit's rule MIM.gR (174,800 um2 of MIM on a whole chip) bounds Cin, and the first noise attempt's 2 nF point breaks it fifteen times.
      - the noise row's only in-reach point is not buildable
-     - Cin and Cbw stay inside the rule (141,066 um2 with 16 cells a side). Noise attempts 2 and 3 stay inside it, and the first attempt's record says that its chosen point does not.
+     - Cin and Cbw stay inside the rule (141,066 um2 with 16 cells a side, 133,128 um2 of it Cin in the drawn core). Noise attempts 2 and 3 stay inside it at up to 20 cells a side, and the first attempt's record says that its chosen point does not.
      - the drawn core's DRC in ``signoff run signoff/sielu_core.toml``; doc/attempts/noise_high
    * - 11
      - The gate sits above VCMI by the pseudo-resistor's drop, about 0.2 V at slow, -20 C, so the input tail's margin at 1.1 V can vanish once the gates settle.
@@ -157,10 +157,10 @@ Review of the revised plan
    * - 13
      - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
      - the settle function; output offset after reset and after every settle
-     - The recovery is measured and stated. After a release the output stays within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. The replica target was not built, because no row of the specification limits the recovery and the buffered replica adds its own offset and noise at the gates.
+     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, seven samples recover in 0.34 s to 4.97 s and three still move by 5 mV to 9 mV at the end of the 8 s record, so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
      - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 4 s); note in doc/failures
    * - 14
      - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.
      - gain at ff, 85 C in silicon; CMRR and offset figures understate
-     - Each sample's gain is taken small-signal at its own settled gates and held in both ranges at the fast corner as well as at typical. The datasheet says that gate-current mismatch is not modelled.
+     - Each sample's gain is taken small-signal at its own settled gates and held in both ranges at the fast corner as well as at typical (39.99 dB to 40.56 dB and 27.94 dB to 28.58 dB over 30 samples at fast). Gate-current mismatch is not in the kit's model, which the datasheet must say once it exists.
      - cmrr bench, own rows ``cmrr_gain_high`` and ``cmrr_gain_low``

@@ -10,42 +10,65 @@ Sielu is one low-noise biopotential amplifier channel for the analog front end o
  RANGE, SETTLE ──► kit cells ──► SEL_HIGH, SEL_LOW, settle switches
 ```
 
-This is the first transistor-level build. Every analog block is a schematic of kit devices, nothing is drawn yet, and the control logic and the real-number model do not exist yet. Only `SIGNOFF PASS` from `signoff run` is signed off; the build now ends `SIGNOFF OPEN`, with everything that fails listed in `signoff/pending`.
+Every analog block is a schematic of kit devices, and the bias and input stage (sielu_core) is also drawn by one Magic script and signed off from its extraction in a configuration of its own. The control logic and the real-number model do not exist yet. Only `SIGNOFF PASS` from `signoff run` is signed off. `signoff/sielu_core.toml` ends `SIGNOFF PASS`, and `signoff/sielu.toml` ends `SIGNOFF OPEN`, with everything that fails listed in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic (every block as transistors, estimated wire loads), made by `signoff run signoff/sielu.toml` from `.ci/run` on a clean clone on 2026-12-25 (SIGNOFF OPEN, 3 min 2 s). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points.
+The channel's figures come from the schematic of every block, with estimated wire loads outside the drawn core, from `signoff run signoff/sielu.toml` on 2026-12-25 (the run of `.ci/run` on a clean clone gives the same figures). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`).
 
 | Row | Limit | tt | slow | fast | Bench | Netlist | State |
 |---|---|---|---|---|---|---|---|
-| gain_high | 39 to 41 dB | 40.20 to 40.30 | 40.26 to 40.37 | 40.03 to 40.25 | ac | schematic, spice/sielu_channel.spice | met |
-| gain_low | 27 to 29 dB | 28.16 to 28.25 | 28.23 to 28.32 | 27.98 to 28.20 | ac | schematic, spice/sielu_channel.spice | met |
-| noise_high | at most 5 uVrms | 59.05 to 59.28 | 7.47 to 8.25 | 20.96 to 28.63 | noise | schematic, spice/sielu_channel.spice | missed, pending |
-| bandwidth_high | at least 5 kHz | 9.58 to 9.83 kHz | 7.90 to 8.04 kHz | 11.89 to 11.96 kHz | ac | schematic, spice/sielu_channel.spice | met |
-| thd_low | at most 1 % | 0.48 to 0.62 | 0.32 to 0.62 | 0.74 to 1.42 | thd | schematic, spice/sielu_channel.spice | missed at fast, 85 C, pending |
-| cmrr | at least 70 dB, worst of 30 samples | 65.95 to 74.19 | | | cmrr | schematic, spice/sielu_channel.spice | missed, pending |
-| power | at most 50 uW | 12.98 | | | power | schematic, spice/sielu_channel.spice | met |
-| function_typical | at most 1 dB gain error | 0.16 | | | tran | schematic, spice/sielu_channel.spice | met |
-| function_corners | at most 1 dB gain error | 0.16 | 0.25 | 0.25 | tran | schematic, spice/sielu_channel.spice | met |
-| startup | at most 200 us | 42.3 to 49.3 | 48.3 to 55.4 | 37.6 to 44.4 | startup | schematic, spice/sielu_channel.spice | met |
-| model_gain | at most 0.3 dB | | | | model |  | not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | logic, flow |  | not built, pending |
-| highpass_hot (stretch) | at most 1 Hz at 85 C | 14.1 | 0.89 | 17.9 | ac | schematic, spice/sielu_channel.spice | missed at tt and fast |
-| noise_high_stretch (stretch) | at most 3.5 uVrms | as noise_high | | | noise | schematic, spice/sielu_channel.spice | missed |
+| gain_high | 39 to 41 dB | 40.22 to 40.38 | 40.11 to 40.41 | 40.16 to 40.32 | ac | schematic | met |
+| gain_low | 27 to 29 dB | 28.18 to 28.34 | 28.22 to 28.37 | 28.11 to 28.27 | ac | schematic | met |
+| noise_high | at most 5 uVrms | 11.15 to 13.86 | 7.42 to 8.86 | 19.41 to 26.06 | noise | schematic | missed, out of reach by three attempts, pending |
+| bandwidth_high | at least 5 kHz | 9.76 to 9.89 kHz | 8.08 to 8.20 kHz | 12.08 to 12.19 kHz | ac | schematic | met |
+| thd_low | at most 1 % | 0.38 to 0.64 | 0.31 to 0.62 | 0.78 to 0.91 | thd | schematic | met |
+| cmrr | at least 70 dB, worst of 30 samples | 71.84 to 102.5 | | | cmrr | schematic | met |
+| power | at most 50 uW | 12.98 | | | power | schematic | met |
+| function_typical | at most 1 dB gain error | 0.19 | | | tran | schematic | met |
+| function_corners | at most 1 dB gain error | 0.19 | 0.22 | 0.17 | tran | schematic | met |
+| startup | at most 200 us | 0 to 86.6 | 0 to 103.2 | 0 to 71.6 | startup | schematic | met |
+| model_gain | at most 0.3 dB | | | | model | | not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | logic, flow | | not built, pending |
+| highpass_hot (stretch) | at most 1 Hz at 85 C | 4.25 | 1.08 | 17.4 | ac | schematic | missed |
+| noise_high_stretch (stretch) | at most 3.5 uVrms | as noise_high | | | noise | schematic | missed |
 
 The project adds rows of its own to the same configuration, from the same run.
 
-| Own row | Limit | Figures | Bench | Netlist |
-|---|---|---|---|---|
-| cmrr_gain_high | every sample 39 to 41 dB | 39.82 to 40.62 dB at tt | cmrr | schematic, spice/sielu_channel.spice |
-| cmrr_gain_low | every sample 27 to 29 dB | 27.82 to 28.63 dB at tt | cmrr | schematic, spice/sielu_channel.spice |
-| startup_live_bias | drop across R 1.5 to 4 UT at the live operating point | 2.53 to 2.63 UT | startup | schematic, spice/sielu_channel.spice |
-| startup_reached | end of the ramp within 2 % of the live value | 1.000 at every corner | startup | schematic, spice/sielu_channel.spice |
-| thd_swing | 0.29 to 0.31 Vpp in the distortion run | 0.292 to 0.297 V | thd | schematic, spice/sielu_channel.spice |
+| Own row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| cmrr_gain_high | every sample 39 to 41 dB | 39.89 to 40.68 | | 39.99 to 40.56 | cmrr |
+| cmrr_gain_low | every sample 27 to 29 dB | 27.84 to 28.64 | | 27.94 to 28.58 | cmrr |
+| ac_gate_hold | net gate current at most 2 % of its tunnelling current | 0.04 to 0.14 | 0.03 to 0.79 | 0.01 to 0.10 | ac |
+| noise_gate_hold | the same at the noise points | 0.09 to 0.11 | 0.03 to 0.25 | 0.05 to 0.10 | noise |
+| signal_saturation | signal devices at least 2 UT above saturation, both ranges | 4.86 to 15.1 | 6.10 to 16.8 | 3.24 to 13.4 | ac |
+| input_tail_headroom | at least 40 mV | 110 to 319 | 50.1 to 284 | 165 to 380 | ac |
+| settle_recovery | every sample within 5 mV in at most 4 s | 0.34 to 7.98 s over 10 samples | | | settle, missed, pending |
+| startup_live_bias | drop across R 1.5 to 4 UT at the live operating point | 2.54 to 2.61 | 2.53 to 2.60 | 2.55 to 2.63 | startup |
+| startup_reached | every start within 2 % of the live value | 1.000 | 1.000 | 1.000 | startup |
+| thd_swing | 0.29 to 0.31 Vpp in the distortion run | 0.294 to 0.297 | 0.295 to 0.298 | 0.294 to 0.296 | thd |
 
-The first of the three recorded attempts on noise_high (doc/attempts/noise_high) sweeps the input pair's unit and Cin up to 2 nF a side at fast, 85 C, and reaches 4.20 uVrms from the schematic by `.noise` at a DC operating point with 220/4 pair units and 2.0 nF a side; that point is not yet taken into the design. The noise bench also splits the input noise by kind and by block at each frequency of its spectra.
+The drawn core's figures come from its extraction, from `signoff run signoff/sielu_core.toml` on 2026-12-25.
 
-A limit of the simulator shapes these figures. ngspice finds no DC operating point with both input gates floating at most points, and then falls back to a transient operating point of 1 ms, where the gates are far from their DC level. The midband gain is therefore taken at the peak of the response, and the transient benches hold SETTLE from power-up and release it at 5 ms, as the control logic will after reset, which gives them a DC operating point. The cmrr bench measures each mismatch sample in a transient of 1.7 s whose gates settle to their DC level before the signal starts. The high-pass corner and the gate-related noise terms still come from the fallback operating point except at fast, 85 C, and noise_high is listed with that reason. The design notes in doc/failures give the runs.
+| Row | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| core_startup | at most 200 us, both temperature ends | 0 to 87.8 | 0 to 105.1 | 0 to 72.2 | core_startup | extracted |
+| core_gain_high (own) | 19.40 to 20.00 dB, against 19.70 dB on the schematic | 19.67 | | | core_ac | extracted |
+| core_gain_low (own) | 7.36 to 7.96 dB, against 7.66 dB on the schematic | 7.63 | | | core_ac | extracted |
+
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS. It covers 278,445 um2, holds 32 cmim cells of 64.5 um (133,128 um2, inside the kit's MIM.gR total of 174,800 um2 with Cbw), and its extraction adds 7.06 pF of wiring capacitance. The kit rules LU.b (substrate ties within 20 um of N+ outside a well) and the wide-metal spacing rules are checked by the sign-off DRC, which runs the kit's deck. The project does not measure them again in a script of its own, because it does not duplicate a check that signoff makes.
+
+![sielu_core layout](doc/sielu_core_layout.png)
+
+The crossing corners (slow and cold, fast and hot at low supply, and the passives against the transistors) are run by `make crossings` outside CI and recorded in doc/crossings.md. The noise row's three attempts are recorded in doc/attempts/noise_high, and each design failure met has a note in doc/failures.
+
+## Operating point
+
+The input gates float on Cin and are held only by the pseudo-resistors and by picoampere tunnelling currents, and ngspice's Newton iteration finds no DC point for them. The ac, noise and cmrr benches therefore tie each gate through a 1e18 H inductor to a source and move the source until the net current into the gate is zero. The inductor is a short at DC and more than 6e12 ohm from 1 uHz up, so it is an open circuit in every analysed band. Each bench prints the current that the hold still carries at the point used (`hold_p_pa`, `hold_n_pa`) against the gate current at VCMI (`gate_at_vcmi_p_pa`, `gate_at_vcmi_n_pa`), and the own rows ac_gate_hold and noise_gate_hold hold it. No ac or noise point takes ngspice's transient fallback. In one of the 60 cmrr runs (tt, sample 12) one step of the search fell back to it, and that sample's figures come from the final held point, which Newton found. Gain is read at 300 Hz.
+
+The startup bench starts the bias three times: from a 100 us supply ramp, from a 10 ms ramp (settling counted from its end), and from the dead state at full supply, where the multiplier's pmos gates are held at the supply for the operating point and released. The multiplier leaves its zero-current state by itself on every ramp, so only the last start shows the start-up circuit at work, and the planted fault with the injector disabled fails the startup row there.
+
+The settle bench releases SETTLE 20 ms after power-up and measures the time until the differential output stays within 5 mV of its final level, over ten mismatch samples at tt. The gates climb from VCMI to their own DC level through the pseudo-resistors, which takes seconds, and the transient leaves about 5 mV of wander on the output, so three samples do not recover within the 8 s record and the row is open.
 
 ## Pins
 
@@ -62,16 +85,17 @@ A limit of the simulator shapes these figures. ngspice finds no DC operating poi
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: sielu_bias, sielu_input, sielu_core, sielu_gain2, sielu_buffer, sielu_rseg11, sielu_channel |
-| benches/ | ngspice decks, one a figure group, and the Tcl measurements that they use |
-| signoff/ | the locked limits, the configuration that includes them with the project's own rows, and the pending list |
-| tests/ | tcltest cases for the measurements |
-| doc/ | design review, failure notes, recorded attempts |
+| layout/ | the Magic script of the drawn core and its KLayout steps (Cin unit, EXTBlock, picture) |
+| benches/ | ngspice decks, one a figure group, the Tcl measurements that they use, the noise sweep (benches/sweep) and the crossing corners (benches/crossings) |
+| signoff/ | the locked limits, the two configurations that include them with the project's own rows, and the pending list |
+| tests/ | tcltest cases for the measurements, and the planted faults (tests/faults) |
+| doc/ | design review, failure notes, recorded attempts, crossing corners, layout picture |
 
 ## Use
 
     make setup sim
     make test
 
-`make setup` installs the Debian packages that the scripts need and checks that ngspice and signoff are present. `make sim` runs every bench at the typical corner through `signoff sim` and prints the results table (`make sim BENCH=ac CORNER=slow` for one). `make test` runs the measurement tests and `signoff run` on each configuration in `signoff/`. `make attempt-noise` repeats the recorded sweep of the noise row.
+`make setup` installs the Debian packages that the scripts need and checks that ngspice, Magic, KLayout and signoff are present. `make sim` runs every bench of the channel at the typical corner through `signoff sim`, prints the whole results table, and only then exits with an error if a row was missed or not measured (`make sim BENCH=ac CORNER=slow` for one). `make test` runs the measurement tests, draws the core (`make layout`, GDS under build/) and runs `signoff run` on each configuration in `signoff/`. `make crossings` runs the crossing corners, `make attempt-noise GRID=attempt3` repeats a sweep of the noise row, and `make layout-picture` redraws the picture in doc/.
 
 `signoff` is a tool that the project needs and does not contain. Only `SIGNOFF PASS` is signed off.
