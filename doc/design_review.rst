@@ -157,7 +157,7 @@ Review of the revised plan
    * - 13
      - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
      - the settle function; output offset after reset and after every settle
-     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, seven samples recover in 0.34 s to 4.97 s and three still move by 5 mV to 9 mV at the end of the 8 s record, so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
+     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, six samples recover in 0.34 s to 1.84 s, one in 4.97 s, and three still move by 5 mV to 9 mV at the end of the 8 s record, so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
      - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 4 s); note in doc/failures
    * - 14
      - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.
