@@ -115,6 +115,18 @@ test settle-never {a record that ends away from the final value fails} -body {
     measure::settle_time {0 1 2 3} {0 0 0 1e-9} 1e-6 0.02
 } -returnCodes error -match glob -result {*outside*}
 
+test since-shift {the record from 2 s on, its time counted from 2 s} -body {
+    measure::since {0 1 2 3 4} {5 6 7 8 9} 2
+} -result {{0 1 2} {7 8 9}}
+
+test since-mismatch {time and signal of different lengths fail} -body {
+    measure::since {0 1 2} {5 6} 1
+} -returnCodes error -match glob -result {*differ in length*}
+
+test since-late {a start after the record fails} -body {
+    measure::since {0 1 2} {5 6 7} 2.5
+} -returnCodes error -match glob -result {*ends before*}
+
 # noise by kind and block
 # The spectra case is a table, one vector a line; raw_case writes it as an ngspice ASCII raw
 # file in the test directory. edit is a command run on the list of value lines before they

@@ -13,6 +13,17 @@ celp ep inp 47n
 reln en inn 51k
 celn en inn 47n
 
+* Wire loads of the core's inner nets. The channel simulates the core's schematic, which carries
+* none since the core is drawn, so the loads stand here: the gates as the drawn core's extraction
+* gives them (377 fF and 370 fF), the inputs, VCMI and the bias lines as estimates.
+cwinp inp 0 1p
+cwinn inn 0 1p
+cwgp xdut.xcore.xinput.gp 0 0.37p
+cwgn xdut.xcore.xinput.gn 0 0.37p
+cwvcmi xdut.xcore.xinput.vcmi 0 0.2p
+cwvbp xdut.vbp 0 50f
+cwvbpc xdut.vbpc 0 50f
+
 * adc sampling load
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -165,6 +165,14 @@ while count < 30
       break
     end
   end
+
+  * Once both brackets are narrower than 1 uV the readings change only by solver noise, and more
+  * steps there sent one cmrr sample to the transient fallback and another to a false state.
+  if abs(hi_p - lo_p) < 1e-6
+    if abs(hi_n - lo_n) < 1e-6
+      break
+    end
+  end
   let count = count + 1
 end
 * the best point seen, because near the zero the readings carry solver noise; the evidence is read

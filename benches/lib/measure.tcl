@@ -3,7 +3,7 @@
 
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
-        gain_error_db settle_time read_terms read_raw integrate_power noise_split \
+        gain_error_db settle_time since read_terms read_raw integrate_power noise_split \
         finite complex_pair ac_value gain_db cmrr_db lowest
 }
 
@@ -171,6 +171,25 @@ proc measure::settle_time {t y final tolerance} {
         }
     }
     return $settled
+}
+
+# the part of a record from time start on, with its time counted from start: {times values}
+proc measure::since {t y start} {
+    if {[llength $t] != [llength $y]} {
+        error "measure: time and signal differ in length"
+    }
+    set times {}
+    set values {}
+    foreach time $t value $y {
+        if {$time >= $start} {
+            lappend times [expr {$time - $start}]
+            lappend values $value
+        }
+    }
+    if {[llength $times] < 2} {
+        error "measure: the record ends before $start"
+    }
+    return [list $times $values]
 }
 
 # name and value of each line "name = value" that ngspice printed

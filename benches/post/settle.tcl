@@ -14,14 +14,7 @@ foreach v $tail {
     set moving [expr {max($moving, abs($v - $final))}]
 }
 puts [format "settle_tail_mv = %.4g" [expr {1e3 * $moving}]]
-set after {}
-set level {}
-foreach t $time v $output {
-    if {$t >= $release} {
-        lappend after [expr {$t - $release}]
-        lappend level $v
-    }
-}
+lassign [measure::since $time $output $release] after level
 puts [format "settle_step_mv = %.4g" [expr {1e3 * abs([lindex $level 0] - $final)}]]
 puts [format "settle_final_mv = %.4g" [expr {1e3 * $final}]]
 set recovered [lindex $after 0]

@@ -6,14 +6,7 @@ set operating [dict get [measure::read_terms [file join $env(SIGNOFF_DIR) startu
 foreach {record ramp_end} {startup_wave.txt 0 startup_slow_wave.txt 10e-3 startup_dead_wave.txt 0} {
     lassign [measure::read_columns [file join $env(SIGNOFF_DIR) $record] 2] time drop
     puts [format "startup_final_ratio = %.4f" [expr {[lindex $drop end] / $operating}]]
-    set after {}
-    set level {}
-    foreach t $time v $drop {
-        if {$t >= $ramp_end} {
-            lappend after [expr {$t - $ramp_end}]
-            lappend level $v
-        }
-    }
+    lassign [measure::since $time $drop $ramp_end] after level
     # a start that never reaches the live point reads as the record's length, above the row's limit
     if {abs([lindex $level end] - $operating) > 0.02 * abs($operating)} {
         puts [format "settle_us = %.4g" [expr {1e6 * [lindex $after end]}]]

@@ -14,7 +14,7 @@ Every analog block is a schematic of kit devices, and the bias and input stage (
 
 ## Results
 
-The channel's figures come from the schematic of every block, with estimated wire loads outside the drawn core, from `signoff run signoff/sielu.toml` on 2026-12-25 (the run of `.ci/run` on a clean clone, which took 19 minutes on 8 cores, gives the same figures). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`).
+The channel's figures come from the schematic of every block, with estimated wire loads and, on the core's inner nets, the gate loads that the drawn core's extraction gives, from `signoff run signoff/sielu.toml` on 2026-12-25 (the run of `.ci/run` on a clean clone, which took 19 minutes on 8 cores, gives the same figures). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`).
 
 | Row | Limit | tt | slow | fast | Bench | Netlist | State |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The crossing corners (slow and cold, fast and hot at low supply, and the passive
 
 ## Operating point
 
-The input gates float on Cin and are held only by the pseudo-resistors and by picoampere tunnelling currents, and ngspice's Newton iteration finds no DC point for them. The ac, noise and cmrr benches therefore tie each gate through a 1e18 H inductor to a source and move the source until the net current into the gate is zero. The inductor is a short at DC and more than 6e12 ohm from 1 uHz up, so it is an open circuit in every analysed band. Each bench prints the current that the hold still carries at the point used (`hold_p_pa`, `hold_n_pa`) against the gate current at VCMI (`gate_at_vcmi_p_pa`, `gate_at_vcmi_n_pa`), and the own rows ac_gate_hold and noise_gate_hold hold it. No ac or noise point takes ngspice's transient fallback. In one of the 60 cmrr runs (tt, sample 12) one step of the search fell back to it, and that sample's figures come from the final held point, which Newton found. Gain is read at 300 Hz.
+The input gates float on Cin and are held only by the pseudo-resistors and by picoampere tunnelling currents, and ngspice's Newton iteration finds no DC point for them. The ac, noise and cmrr benches therefore tie each gate through a 1e18 H inductor to a source and move the source until the net current into the gate is zero. The inductor is a short at DC and more than 6e12 ohm from 1 uHz up, so it is an open circuit in every analysed band. Each bench prints the current that the hold still carries at the point used (`hold_p_pa`, `hold_n_pa`) against the gate current at VCMI (`gate_at_vcmi_p_pa`, `gate_at_vcmi_n_pa`), and the own rows ac_gate_hold and noise_gate_hold hold it. No ac, noise or cmrr point takes ngspice's transient fallback, in the search or after it. Gain is read at 300 Hz.
 
 The startup bench starts the bias three times: from a 100 us supply ramp, from a 10 ms ramp (settling counted from its end), and from the dead state at full supply, where the multiplier's pmos gates are held at the supply for the operating point and released. The multiplier leaves its zero-current state by itself on every ramp, so only the last start shows the start-up circuit at work, and the planted fault with the injector disabled fails the startup row there.
 

@@ -46,4 +46,6 @@ The ac, noise and cmrr benches now hold each gate through 1e18 H to a source and
 | `alter vholdp dc = $&value` | the substitution prints six digits, so the source moved in 1 uV steps and the secant stalled with up to 1.2 % of the gate current left | `alter vholdp dc = value`, which takes the vector at full precision |
 | abstol=1e-14 reltol=1e-6 vntol=1e-9 for the secant steps | the held current jumped by 1.5 pA between two points 1 uV apart at fast, -20 C, one op fell back to the transient operating point in a mismatch sample, and `.noise` afterwards read a gain near zero at slow, -20 C (1e14 uVrms) | the bench's own tolerances throughout |
 
+| secant steps after the bracket had closed to below 1 uV | in the cmrr bench's tight tolerances one tt sample fell back to the transient operating point at the fifteenth step and read a false -7.7 pA at the next (run `signoff run signoff/sielu.toml` of 2026-12-25, sample 12) | the search stops once both brackets are narrower than 1 uV; the 60 cmrr runs then took no fallback (`signoff sim signoff/sielu.toml cmrr`, worst CMRR 72.1 dB) |
+
 With these fixes every one of the 27 ac points and 6 noise points settles with no transient fallback, the largest held current being 1.13 % of the gate current (slow, 1.1 V, 27 C), in runs `signoff sim signoff/sielu.toml ac` and `... noise` of 2026-12-25 on the schematic.
