@@ -94,18 +94,19 @@ let vp_next = hi_p
 let vn_next = hi_n
 let fp_next = fhi_p
 let fn_next = fhi_n
+* The best point is kept for both gates together, because they share the pair's tail and the
+* best reading of one gate at another step's level of the other is not a point that was run.
 let best_vp = vp_next
 let best_vn = vn_next
-let best_fp = fp_next
-let best_fn = fn_next
-if abs(fp) < abs(best_fp)
+let best = max(abs(fp_next) / abs(gate_at_vcmi_p), abs(fn_next) / abs(gate_at_vcmi_n))
+let score = max(abs(fp) / abs(gate_at_vcmi_p), abs(fn) / abs(gate_at_vcmi_n))
+if score < best
   let best_vp = vp
-  let best_fp = fp
-end
-if abs(fn) < abs(best_fn)
   let best_vn = vn
-  let best_fn = fn
+  let best = score
 end
+let reopen_p = 0
+let reopen_n = 0
 let count = 0
 while count < 30
   let dp = fp_next - fp
@@ -140,13 +141,11 @@ while count < 30
   let fp_next = {$hold_plot}.hold_read_p
   let fn_next = {$hold_plot}.hold_read_n
   destroy {$hold_plot}
-  if abs(fp_next) < abs(best_fp)
+  let score = max(abs(fp_next) / abs(gate_at_vcmi_p), abs(fn_next) / abs(gate_at_vcmi_n))
+  if score < best
     let best_vp = vp_next
-    let best_fp = fp_next
-  end
-  if abs(fn_next) < abs(best_fn)
     let best_vn = vn_next
-    let best_fn = fn_next
+    let best = score
   end
   if fp_next * flo_p > 0
     let lo_p = vp_next
@@ -166,8 +165,30 @@ while count < 30
     end
   end
 
-  * Once both brackets are narrower than 1 uV the readings change only by solver noise, and more
-  * steps there sent one cmrr sample to the transient fallback and another to a false state.
+  * A bracket goes stale when the other gate moves, because both share the pair's tail, so a
+  * bracket that closes with its gate still off is opened again by 5 mV, twice at most. Once both
+  * brackets are narrower than 1 uV the readings change only by solver noise, and more steps there
+  * sent one cmrr sample to the transient fallback and another to a false state.
+  if abs(hi_p - lo_p) < 1e-6
+    if abs(fp_next) > tol_p
+      if reopen_p < 2
+        let lo_p = vp_next
+        let flo_p = fp_next
+        let hi_p = vp_next + 5e-3 * fp_next / abs(fp_next)
+        let reopen_p = reopen_p + 1
+      end
+    end
+  end
+  if abs(hi_n - lo_n) < 1e-6
+    if abs(fn_next) > tol_n
+      if reopen_n < 2
+        let lo_n = vn_next
+        let flo_n = fn_next
+        let hi_n = vn_next + 5e-3 * fn_next / abs(fn_next)
+        let reopen_n = reopen_n + 1
+      end
+    end
+  end
   if abs(hi_p - lo_p) < 1e-6
     if abs(hi_n - lo_n) < 1e-6
       break

@@ -38,14 +38,15 @@ The cmrr bench reaches the DC level in the other way: it holds SETTLE, releases 
 
 ## The settled point that the benches use
 
-The ac, noise and cmrr benches now hold each gate through 1e18 H to a source and move the source until the net current into the gate is zero (bracket in 20 mV steps, then secant steps). Three faults of this search were met before it held:
+The ac, noise and cmrr benches now hold each gate through 1e18 H to a source and move the source until the net current into the gate is zero (bracket in 20 mV steps, then secant steps). Five faults of this search were met before it held:
 
 | fault | seen | fix |
 |---|---|---|
 | bracket steps of 50 mV | Newton failed at slow, 85 C, and the run took the transient fallback (hold at 62 % of the gate current) | 20 mV steps |
 | `alter vholdp dc = $&value` | the substitution prints six digits, so the source moved in 1 uV steps and the secant stalled with up to 1.2 % of the gate current left | `alter vholdp dc = value`, which takes the vector at full precision |
 | abstol=1e-14 reltol=1e-6 vntol=1e-9 for the secant steps | the held current jumped by 1.5 pA between two points 1 uV apart at fast, -20 C, one op fell back to the transient operating point in a mismatch sample, and `.noise` afterwards read a gain near zero at slow, -20 C (1e14 uVrms) | the bench's own tolerances throughout |
+| secant steps after the bracket had closed to below 1 uV | in the cmrr bench's tight tolerances one tt sample fell back to the transient operating point at the fifteenth step and read a false -7.7 pA at the next (run `signoff run signoff/sielu.toml` of 2026-12-25, sample 12) | the search stops once both brackets are narrower than 1 uV |
+| a bracket gone stale, and the best readings of the two gates taken from different steps | with the wire loads of the drawn core on the gates, two of 30 tt samples were held only to 0.75 % and 1.64 %: one gate's bracket kept the sign of a reading made before the other gate moved, and the final point paired two levels that were never run together (`.ci/run` of 2026-12-25) | the best point is kept for both gates together, and a bracket that closes with its gate still off opens again by 5 mV, twice at most; all 30 tt and 30 fast samples were then held within 0.5 % with no fallback (worst CMRR 73.54 dB at tt, `signoff sim signoff/sielu.toml cmrr`) |
 
-| secant steps after the bracket had closed to below 1 uV | in the cmrr bench's tight tolerances one tt sample fell back to the transient operating point at the fifteenth step and read a false -7.7 pA at the next (run `signoff run signoff/sielu.toml` of 2026-12-25, sample 12) | the search stops once both brackets are narrower than 1 uV; the 60 cmrr runs then took no fallback (`signoff sim signoff/sielu.toml cmrr`, worst CMRR 72.1 dB) |
 
 With these fixes every one of the 27 ac points and 6 noise points settles with no transient fallback, the largest held current being 1.13 % of the gate current (slow, 1.1 V, 27 C), in runs `signoff sim signoff/sielu.toml ac` and `... noise` of 2026-12-25 on the schematic.
