@@ -81,7 +81,7 @@ Second review of the plan
    * - R2
      - A threshold difference between the two pseudo-resistors appears between the gates, after Cin, and is amplified about 105 times; the second pair can compress while CMRR, a ratio, still passes.
      - can move both gain rows with every row met
-     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB. The bench lets the gates settle to their DC level through the pseudo-resistors in a 1.7 s transient before it measures, because an operating point of ngspice does not reach that level (B2). At tt the 30 samples give output offsets of 24.7 mV per sigma (largest 55.6 mV) in the high range, within about 15 mV of numerical spread between time steps, so the second pair stays linear, and every sample's gain lies within 39.82 dB to 40.62 dB and 27.82 dB to 28.63 dB. The case does not occur with the present pseudo-resistors, and the rows will catch it if they change.
+     - The cmrr bench prints each mismatch sample's gain in both ranges and its output offset, and the project's own rows hold every sample's gain to 40 dB and 28 dB within 1 dB. The bench takes each sample small-signal at its own held gates (B2). At tt the 30 samples give high-range output offsets of 14.5 mV per sigma (largest 44.4 mV), so the second pair stays linear, and every sample's gain lies within 39.86 dB to 40.64 dB and 27.81 dB to 28.61 dB, and within 39.97 dB to 40.60 dB and 27.91 dB to 28.56 dB at fast (`.ci/run` of 2026-12-25, schematic). The case does not occur with the present pseudo-resistors, and the rows will catch it if they change.
      - own rows ``cmrr_gain_high`` and ``cmrr_gain_low`` (30 samples)
    * - R3
      - The start-up row times the current against the last value of the run, so a bias that never starts passes.
@@ -157,7 +157,7 @@ Review of the revised plan
    * - 13
      - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
      - the settle function; output offset after reset and after every settle
-     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, six samples recover in 0.34 s to 1.84 s, one in 4.97 s, and three still move by 5 mV to 9 mV at the end of the 8 s record, so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
+     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, seven samples recover in 0.62 s to 2.83 s, one in 4.37 s, and two still move by 7 mV to 9 mV at the end of the 8 s record (`.ci/run` of 2026-12-25), so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
      - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 4 s); note in doc/failures
    * - 14
      - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.

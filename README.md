@@ -14,36 +14,36 @@ Every analog block is a schematic of kit devices, and the bias and input stage (
 
 ## Results
 
-The channel's figures come from the schematic of every block, with estimated wire loads and, on the core's inner nets, the gate loads that the drawn core's extraction gives, from `signoff run signoff/sielu.toml` on 2026-12-25 (the run of `.ci/run` on a clean clone, which took 19 minutes on 8 cores, gives the same figures). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`).
+The channel's figures come from the schematic of every block, with estimated wire loads and, on the core's inner nets, the gate loads that the drawn core's extraction gives, from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone on 2026-12-25 (the run of `.ci/run` on a clean clone, which takes about 19 minutes on 8 cores). The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`).
 
 | Row | Limit | tt | slow | fast | Bench | Netlist | State |
 |---|---|---|---|---|---|---|---|
-| gain_high | 39 to 41 dB | 40.22 to 40.38 | 40.11 to 40.41 | 40.16 to 40.32 | ac | schematic | met |
-| gain_low | 27 to 29 dB | 28.18 to 28.34 | 28.22 to 28.37 | 28.11 to 28.27 | ac | schematic | met |
-| noise_high | at most 5 uVrms | 11.15 to 13.86 | 7.42 to 8.86 | 19.41 to 26.06 | noise | schematic | missed, out of reach by three attempts, pending |
-| bandwidth_high | at least 5 kHz | 9.76 to 9.89 kHz | 8.08 to 8.20 kHz | 12.08 to 12.19 kHz | ac | schematic | met |
+| gain_high | 39 to 41 dB | 40.19 to 40.35 | 40.15 to 40.37 | 40.13 to 40.29 | ac | schematic | met |
+| gain_low | 27 to 29 dB | 28.15 to 28.30 | 28.19 to 28.34 | 28.08 to 28.24 | ac | schematic | met |
+| noise_high | at most 5 uVrms | 11.15 to 13.87 | 7.44 to 8.88 | 19.42 to 26.06 | noise | schematic | missed, out of reach by three attempts, pending |
+| bandwidth_high | at least 5 kHz | 9.76 to 9.89 kHz | 8.08 to 8.19 kHz | 12.08 to 12.19 kHz | ac | schematic | met |
 | thd_low | at most 1 % | 0.38 to 0.64 | 0.31 to 0.62 | 0.78 to 0.91 | thd | schematic | met |
-| cmrr | at least 70 dB, worst of 30 samples | 71.84 to 102.5 | | | cmrr | schematic | met |
+| cmrr | at least 70 dB, worst of 30 samples | 73.54 to 100.6 | | | cmrr | schematic | met |
 | power | at most 50 uW | 12.98 | | | power | schematic | met |
-| function_typical | at most 1 dB gain error | 0.19 | | | tran | schematic | met |
-| function_corners | at most 1 dB gain error | 0.19 | 0.22 | 0.17 | tran | schematic | met |
-| startup | at most 200 us | 0 to 86.6 | 0 to 103.2 | 0 to 71.6 | startup | schematic | met |
+| function_typical | at most 1 dB gain error | 0.16 | | | tran | schematic | met |
+| function_corners | at most 1 dB gain error | 0.16 | 0.19 | 0.14 | tran | schematic | met |
+| startup | at most 200 us | 0 to 86.7 | 0 to 103.3 | 0 to 71.6 | startup | schematic | met |
 | model_gain | at most 0.3 dB | | | | model | | not built, pending |
 | logic_bench, logic_reset, flow rows | | | | | logic, flow | | not built, pending |
-| highpass_hot (stretch) | at most 1 Hz at 85 C | 4.25 | 1.08 | 17.4 | ac | schematic | missed |
+| highpass_hot (stretch) | at most 1 Hz at 85 C | 4.23 | 1.08 | 17.4 | ac | schematic | missed |
 | noise_high_stretch (stretch) | at most 3.5 uVrms | as noise_high | | | noise | schematic | missed |
 
 The project adds rows of its own to the same configuration, from the same run.
 
 | Own row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| cmrr_gain_high | every sample 39 to 41 dB | 39.89 to 40.68 | | 39.99 to 40.56 | cmrr |
-| cmrr_gain_low | every sample 27 to 29 dB | 27.84 to 28.64 | | 27.94 to 28.58 | cmrr |
-| ac_gate_hold | net gate current at most 2 % of its tunnelling current | 0.04 to 0.14 | 0.03 to 0.79 | 0.01 to 0.10 | ac |
-| noise_gate_hold | the same at the noise points | 0.09 to 0.11 | 0.03 to 0.25 | 0.05 to 0.10 | noise |
-| signal_saturation | signal devices at least 2 UT above saturation, both ranges | 4.86 to 15.1 | 6.10 to 16.8 | 3.24 to 13.4 | ac |
-| input_tail_headroom | at least 40 mV | 110 to 319 | 50.1 to 284 | 165 to 380 | ac |
-| settle_recovery | every sample within 5 mV in at most 4 s | 0.34 to 7.98 s over 10 samples | | | settle, missed, pending |
+| cmrr_gain_high | every sample 39 to 41 dB | 39.86 to 40.64 | | 39.97 to 40.60 | cmrr |
+| cmrr_gain_low | every sample 27 to 29 dB | 27.81 to 28.61 | | 27.91 to 28.56 | cmrr |
+| ac_gate_hold | net gate current at most 2 % of its tunnelling current | 0.02 to 0.09 | 0.07 to 0.48 | 0.02 to 0.08 | ac |
+| noise_gate_hold | the same at the noise points | 0.04 to 0.09 | 0.14 to 0.16 | 0.02 to 0.04 | noise |
+| signal_saturation | signal devices at least 2 UT above saturation, both ranges | 4.87 to 15.1 | 6.09 to 16.7 | 3.24 to 13.4 | ac |
+| input_tail_headroom | at least 40 mV | 110 to 319 | 49.9 to 283 | 165 to 380 | ac |
+| settle_recovery | every sample within 5 mV in at most 4 s | 0.62 to 7.98 s over 10 samples | | | settle, missed, pending |
 | startup_live_bias | drop across R 1.5 to 4 UT at the live operating point | 2.54 to 2.61 | 2.53 to 2.60 | 2.55 to 2.63 | startup |
 | startup_reached | every start within 2 % of the live value | 1.000 | 1.000 | 1.000 | startup |
 | thd_swing | 0.29 to 0.31 Vpp in the distortion run | 0.294 to 0.297 | 0.295 to 0.298 | 0.294 to 0.296 | thd |
@@ -68,7 +68,7 @@ The input gates float on Cin and are held only by the pseudo-resistors and by pi
 
 The startup bench starts the bias three times: from a 100 us supply ramp, from a 10 ms ramp (settling counted from its end), and from the dead state at full supply, where the multiplier's pmos gates are held at the supply for the operating point and released. The multiplier leaves its zero-current state by itself on every ramp, so only the last start shows the start-up circuit at work, and the planted fault with the injector disabled fails the startup row there.
 
-The settle bench releases SETTLE 20 ms after power-up and measures the time until the differential output stays within 5 mV of its final level, over ten mismatch samples at tt. The gates climb from VCMI to their own DC level through the pseudo-resistors, which takes seconds, and the transient leaves about 5 mV of wander on the output, so three samples do not recover within the 8 s record and the row is open.
+The settle bench releases SETTLE 20 ms after power-up and measures the time until the differential output stays within 5 mV of its final level, over ten mismatch samples at tt. The gates climb from VCMI to their own DC level through the pseudo-resistors, which takes seconds, and the transient leaves about 5 mV of wander on the output, so two samples do not recover within the 8 s record, one more takes 4.37 s, and the row is open.
 
 ## Pins
 

@@ -61,3 +61,5 @@ At fast, 85 C the mismatch samples' gains stay within both gain rows (39.99 dB t
 The small-signal bench needs the held gate currents to about 0.1%, because a holding current of a fraction r of the gate current moves the leak by about r f_hp/(50 Hz). At the default tolerances the held currents carry 0.1 pA to 0.2 pA of noise, and at abstol 1e-14 or below some operating points land in a false state. The bench uses abstol 1e-13, reltol 1e-6 and vntol 1e-9 throughout, and gives no CMRR for a sample held less closely than 0.5%. With the default tolerances for the bracket and abstol 1e-14 for the secant steps (/work/runs/cmrr/base_tt30) the search fell into the transient operating point in 6 of 30 samples (gain 10 dB to 21 dB), and one sample failed. With the bench's tolerances (/work/runs/cmrr/bench_tt30) neither happened.
 
 A transient from the held point, with the gates then free, agrees only roughly (decks under /work/runs/cmrr/tran, schematic). For sample 4 it read 66.1 dB to 67.6 dB with a 2 mV common mode (bench 68.02 dB), but for sample 29 the output drifted from the held point's 25 mV offset to 43 mV and the figure moved with it. With a 20 mV common mode both samples read about 74 dB, because the pseudo-resistors rectify the common mode and move the gates. The earlier transient bench, which starts the gates on VCMI, read 71.30 dB and 70.20 dB for these samples.
+
+With the gate search of the final benches and the drawn core's gate loads in the channel benches, the 30 tt samples read 73.54 dB at worst and every one is held within 0.5 % (`.ci/run` of 2026-12-25).
