@@ -1,20 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sielu.toml
-BENCHES := ac noise thd cmrr power tran settle startup
+BENCHES := ac noise thd cmrr power tran settle startup ctrl model logic flow
 BENCH ?= $(BENCHES)
 CORNER ?= tt
 
-.PHONY: setup sim table test unit signoff lock layout layout-picture attempt-noise crossings clean
+.PHONY: setup sim table test unit flow signoff lock layout layout-picture cosim plots attempt-noise crossings model-noise model-linearity clean
 
 # debian packages that the tests and scripts use
 setup:
-	@if ! dpkg -s tcl tcllib make >/dev/null 2>&1; then \
-		apt-get update && apt-get install -y tcl tcllib make; fi
-	@for tool in ngspice signoff tclsh magic klayout; do \
+	@if ! dpkg -s tcl tcllib make gnuplot-nox >/dev/null 2>&1; then \
+		apt-get update && apt-get install -y tcl tcllib make gnuplot-nox; fi
+	@for tool in ngspice signoff tclsh magic klayout iverilog vvp yosys openroad; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is missing from this machine"; exit 1; }; done
 
 # every bench at one corner through signoff, then the results table
-sim:
+sim: cosim
 	@for bench in $(BENCH); do \
 		case " $(BENCHES) " in *" $$bench "*) ;; \
 		*) echo "sim: no bench '$$bench'; the benches are: $(BENCHES)"; exit 2;; esac; \
@@ -35,12 +35,16 @@ table:
 	done; \
 	exit $${status:-0}
 
-test: unit signoff
+test: unit flow signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: layout
+# sielu_ctrl from RTL to a routed layout, and its netlist of kit cells, in build/flow
+flow:
+	sh flow/run.sh flow build/flow
+
+signoff: layout cosim
 	@test -n "$(CONFIGS)" || { echo "test: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
@@ -53,9 +57,29 @@ lock:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sielu_core.tcl < /dev/null
 
+# the control logic's rtl for ngspice's d_cosim in the channel transient
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/sielu_ctrl.vvp rtl/sielu_ctrl.sv
+
 # the picture in doc/, after a change to the layout
 layout-picture: layout
 	klayout -zz -r layout/sielu_core_kit.py -rd root=. -rd step=png
+
+# the datasheet's plots and table by corner from the last signoff run of the channel and the model's
+# linearity record; RUN names that run in the table
+RUN ?= the last signoff run of signoff/sielu.toml
+plots:
+	tclsh benches/plots.tcl build/signoff/sielu build/model_records/linearity/linearity.txt doc/plots
+	tclsh benches/corner_table.tcl build/signoff/sielu/spec/values.csv "$(RUN)" > doc/results_by_corner.md
+
+# long records on the model, outside CI; results in doc/model_records.md
+# PARAMS names a model bench run's model_parameters.txt, else the model's tt defaults are used
+model-noise:
+	tclsh benches/model/records.tcl noise $(PARAMS)
+
+model-linearity:
+	tclsh benches/model/records.tcl linearity $(PARAMS)
 
 # recorded attempts on the noise row, at the settled gates; GRID=attempt1, attempt2 or attempt3
 attempt-noise:

@@ -1,5 +1,5 @@
 Sielu channel ac response, both ranges
-.include lib/channel.sp
+.include lib/amplifier.sp
 .include lib/hold.sp
 
 vdd vdd 0 {vdd}
@@ -43,17 +43,18 @@ foreach range high low
   echo "tail_headroom_mv = $&tail_headroom_mv"
 
   * gain at the 300 Hz midband, well inside both corners
+  ac dec 20 1u 1meg
+  let response = db(v(outp) - v(outn))
+  let differential = v(outp) - v(outn)
   if $high > 0
-    ac dec 20 1u 1meg
-    let response = db(v(outp) - v(outn))
     meas ac gain_high_db find response at=300
     let cut = gain_high_db - 3
     meas ac f3db_high_hz when response=cut fall=last
     meas ac fhp_high_hz when response=cut rise=1
+    wrdata ac_high.txt differential
   else
-    ac dec 20 100 1k
-    let response = db(v(outp) - v(outn))
     meas ac gain_low_db find response at=300
+    wrdata ac_low.txt differential
   end
 
   alter vrange dc=0

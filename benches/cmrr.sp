@@ -1,5 +1,5 @@
 Sielu channel common-mode rejection, gain and offset of one mismatch sample at its settled gates
-.include lib/channel.sp
+.include lib/amplifier.sp
 .include lib/hold.sp
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 Sielu channel input-referred noise, high range
-.include lib/channel.sp
+.include lib/amplifier.sp
 .include lib/hold.sp
 
 vdd vdd 0 {vdd}

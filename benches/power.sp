@@ -1,5 +1,5 @@
 Sielu channel supply power, high range, no signal
-.include lib/channel.sp
+.include lib/amplifier.sp
 
 vdd vdd 0 {vdd}
 vinp ep body dc 0

@@ -1,5 +1,5 @@
 Sielu channel output recovery after a settle release, one mismatch sample
-.include lib/channel.sp
+.include lib/amplifier.sp
 
 vsupply supply 0 dc {vdd} pwl(0 0 100u {vdd})
 rsupply supply vdd 10

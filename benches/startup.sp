@@ -1,5 +1,5 @@
 Sielu bias start-up from a fast and a slow supply ramp and from the dead state
-.include lib/channel.sp
+.include lib/amplifier.sp
 
 * every node starts at 0 V and the supply ramps in 100 us, then in 10 ms as a battery patch's can
 vsupply supply 0 dc {vdd} pwl(0 0 100u {vdd})

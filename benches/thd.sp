@@ -1,5 +1,5 @@
 Sielu channel distortion, low range, 300 mVpp at the output
-.include lib/channel.sp
+.include lib/amplifier.sp
 
 vdd vdd 0 {vdd}
 .param amplitude=1m
@@ -22,6 +22,10 @@ meas tran sine_part integ vout_sine from=10m to=20m
 meas tran cosine_part integ vout_cosine from=10m to=20m
 let peak = 2 * sqrt(sine_part^2 + cosine_part^2) / 10m
 let input = 1e-3 * 0.15 / peak
+let input_half = 0.5 * input
+let input_large = 1.5 * input
+set input_half = $&input_half
+set input_large = $&input_large
 alterparam amplitude = $&input
 reset
 
@@ -30,5 +34,18 @@ tran 20u 30m 0 20u
 let vin = v(ep,en)
 let vout = v(outp,outn)
 wrdata thd_wave.txt vin vout
+
+* half and one and a half times the swing, for the curve of distortion against swing
+alterparam amplitude = $input_half
+reset
+tran 20u 30m 0 20u
+let vout = v(outp,outn)
+wrdata thd_wave_half.txt vout
+
+alterparam amplitude = $input_large
+reset
+tran 20u 30m 0 20u
+let vout = v(outp,outn)
+wrdata thd_wave_large.txt vout
 .endc
 .end

@@ -1,4 +1,4 @@
-Sielu channel in transient, range switched at an input peak
+Sielu channel with its logic in transient, range switched at an input peak
 .include lib/channel.sp
 
 * 1 mV peak keeps the high range's 100 mV output peak inside the second pair's linear range
@@ -6,11 +6,21 @@ vdd vdd 0 {vdd}
 vinp ep body dc 0 sin(0 0.5m 100)
 vinn en body dc 0 sin(0 -0.5m 100)
 
-* range falls at 22.5 ms, a positive peak of the input, with a 100 ns edge
+* soc clock, 32.768 kHz with 20 ns edges, first rising edge at 15.26 us
+vclk clk_drive 0 pulse(0 {vdd} 15.2588u 20n 20n 15.2388u 30.5176u)
+
+* The power-on reset falls at 1 us and rises at 3.05 ms, so the logic's 64th edge after it, at
+* 4.99 ms, ends the settle just before a zero crossing of the input and stores no signal on Cin.
+vreset reset_drive 0 pwl(0 {vdd} 1u {vdd} 1.02u 0 3.05m 0 3.0501m {vdd})
+vsettle settle_drive 0 0
+
+* range falls at 22.5 ms, a positive peak of the input
 vrange range_drive 0 pwl(0 {vdd} 22.5m {vdd} 22.5001m 0)
-* settle is held from power-up, as the logic does after reset, so the operating point is a DC one
-* with the gates on VCMI; it is released at a zero crossing of the input, so no signal is stored on Cin
-vsettle settle_drive 0 pwl(0 {vdd} 5m {vdd} 5.0001m 0)
+
+* The rtl's outputs are low at the operating point, so the settle switches are open there and Newton
+* finds no DC level for the floating gates. The gates are held near VCMI for the operating point and
+* released at 0 s, and the power-on reset closes the settle switches at 1 us.
+.ic v(xdut.xamplifier.xcore.xinput.gp)=0.45 v(xdut.xamplifier.xcore.xinput.gn)=0.45
 
 .control
 set num_threads=1
@@ -18,6 +28,7 @@ tran 20u 35m 0 20u
 let vin = v(ep,en)
 let vout = v(outp,outn)
 wrdata tran_wave.txt vin vout
+wrdata tran_logic.txt v(xdut.sel_high) v(xdut.sel_low) v(xdut.settle_int) v(clk) v(rst_n) v(vdd)
 rusage trantime > tran_time.txt
 .endc
 .end

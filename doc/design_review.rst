@@ -157,10 +157,75 @@ Review of the revised plan
    * - 13
      - A settle ties the gates to VCMI, not to their DC level, so the gates climb back for about a second after a release and the output carries their mismatch meanwhile.
      - the settle function; output offset after reset and after every settle
-     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, seven samples recover in 0.62 s to 2.83 s, one in 4.37 s, and two still move by 7 mV to 9 mV at the end of the 8 s record (`.ci/run` of 2026-12-25), so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
+     - The recovery is measured and stated. With the first build's pseudo-resistors the output stayed within 5 mV of its final level from 0.50 s to 2.88 s on over ten tt samples. With the 3 um by 60 um pseudo-resistors that the CMRR row needs, seven samples recover in 0.62 s to 2.83 s, one in 4.37 s, and two still move by 7 mV to 9 mV at the end of the 8 s record (`.ci/run` of 2026-12-25). After the switch drivers moved into the benches, which changes the order of the mismatch draws, two samples still move and eight recover in 0.41 s to 2.86 s (`.ci/run` of 2026-12-26), so the own row is open. The settle to the settled gate level (a buffered replica) is not built yet.
      - settle bench ``settle_recovery_s``, own row ``settle_recovery`` (10 samples, at most 4 s); note in doc/failures
    * - 14
      - A pseudo-resistor's VT mismatch moves the gate's DC level and, through the gain ahead of the second pair, the output offset, while mismatch runs only at typical. Gate-current mismatch is not in the kit's model.
      - gain at ff, 85 C in silicon; CMRR and offset figures understate
-     - Each sample's gain is taken small-signal at its own settled gates and held in both ranges at the fast corner as well as at typical (39.99 dB to 40.56 dB and 27.94 dB to 28.58 dB over 30 samples at fast). Gate-current mismatch is not in the kit's model, which the datasheet must say once it exists.
+     - Each sample's gain is taken small-signal at its own settled gates and held in both ranges at the fast corner as well as at typical (39.99 dB to 40.56 dB and 27.94 dB to 28.58 dB over 30 samples at fast). Gate-current mismatch is not in the kit's model, which the datasheet says under its limitations.
      - cmrr bench, own rows ``cmrr_gain_high`` and ``cmrr_gain_low``
+
+Review of the logic, its place in the channel, and the model
+-------------------------------------------------------------
+
+The control logic, its flow, the model and the whole-channel transient were reviewed once built, by a reviewer who had no part in them and read the specification, the plan and the files. Figures in these rows are from `.ci/run` on a clean clone on 2026-12-26 unless a row names another run. Findings 15 to 17 are faults met while building, and 18 to 24 the review's. The review ran throwaway ngspice and Icarus runs for findings 18, 20 and 22 and worked the others by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 15
+     - The routed logic as transistors in the 35 ms channel transient: 2180 s of CPU at tt for the netlist alone, and ngspice stops the kit's flops with timestep too small or moves them without a clock edge.
+     - blocks the function rows' CPU budget
+     - The channel transient runs the logic as its RTL in Icarus through d_cosim, with kit buffers driving the switches (133 s to 135 s of CPU a corner). The plan's routed netlist in the channel is replaced by its own transistor bench (finding 18).
+     - tran bench, own rows ``logic_*`` and ``tran_cpu``; note in doc/failures
+   * - 16
+     - A rising clock through the input bridge's unknown band is two posedges in the RTL, so the settle counted 34 edges.
+     - function
+     - The bridge's two thresholds are equal at half the supply, so no unknown state exists.
+     - own row ``logic_settle_after_reset`` (64 edges)
+   * - 17
+     - The RTL's outputs are low at the operating point, so the gates float there. Started with ``uic`` instead, the input common mode was still settling at the release and cost 1.6 dB at fast.
+     - function_corners at fast
+     - The gates are held at 0.45 V for the operating point only, and the reset closes the settle switches at 1 us.
+     - function_corners (0.10 dB at fast); note in doc/failures
+   * - 18
+     - Nothing simulated the routed netlist as transistors once the transient took the RTL.
+     - medium
+     - benches/ctrl.sp runs the routed netlist at every corner on a clock compressed to 10 ns with 0.2 ns edges and 50 ps steps, where the flops behave, and counts the same sequence.
+     - own rows ``ctrl_*``
+   * - 19
+     - The logic bench passed a netlist that swapped the selects at reset, because swaps under reset were only counted on the RTL.
+     - low to medium
+     - Reset opens both selects, so the bench fails any swap, reset included. The netlist routed before that change now reads 2 failures.
+     - logic bench, own row ``logic_netlist_failures``
+   * - 20
+     - The model recovers from a settle with the coupling time constant (70 ms at tt) and a release step of 0 V by default, while the circuit takes 0.4 s to over 8 s to come within 5 mV.
+     - medium for model use, no row
+     - Not modelled. The datasheet says that the model's recovery after a settle is not the circuit's and gives the measured figures.
+     - settle bench, own row ``settle_recovery``
+   * - 21
+     - The model bench compares only the 300 Hz gain and the upper corner, so a wrong high-pass corner or noise in the model fails no row.
+     - low
+     - Not built. The high-pass corner and the noise fit are printed beside the transistors' and stated in the datasheet.
+     - model bench figures ``model_fhp_hz``, ``model_noise_uvrms``, ``transistor_noise_uvrms``
+   * - 22
+     - ngspice's integrated noise is 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the noise figure is a few percent low.
+     - low, the row is unmet
+     - Not changed. The open list and the datasheet say so.
+     - noise bench
+   * - 23
+     - Static timing drives CLK from a kit buffer, while the benches use 20 ns edges.
+     - low
+     - The routed clock buffer sharpens the edge. The datasheet states the clock edge that timing assumes.
+     - flow report
+   * - 24
+     - No row held the transient's CPU time to the 5 minutes a corner of the plan.
+     - low
+     - Own row ``tran_cpu`` (at most 300 s).
+     - tran bench

@@ -115,6 +115,79 @@ test settle-never {a record that ends away from the final value fails} -body {
     measure::settle_time {0 1 2 3} {0 0 0 1e-9} 1e-6 0.02
 } -returnCodes error -match glob -result {*outside*}
 
+test crossings-edges {a pulse rises at 1.5 and falls at 3.625} -body {
+    lmap crossing [measure::crossings {0 1 2 3 4 5} {0 0 1 1 0.2 0} 0.5] {
+        format "%.3f %d" {*}$crossing
+    }
+} -result {{1.500 1} {3.625 -1}}
+
+test crossings-flat {a record that stays on one side has no crossing} -body {
+    measure::crossings {0 1 2} {1 2 3} 0.5
+} -result {}
+
+test crossings-sign {a fall first comes back as -1} -body {
+    lindex [measure::crossings {0 1 2} {1 0 1} 0.5] 0 1
+} -result -1
+
+test crossings-mismatch {time and signal of different lengths fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*no record*}
+
+test first-edge {the first fall after 2 is at 5} -body {
+    measure::first_edge {{1 1} {2 -1} {4 1} {5 -1}} -1 2
+} -result 5
+
+test first-edge-none {no rise after the last one fails} -body {
+    measure::first_edge {{1 1} {2 -1}} 1 1
+} -returnCodes error -match glob -result {*no edge*}
+
+test rises-between {two rises lie in (1, 5], the one at 1 does not} -body {
+    measure::rises_between {{1 1} {2 -1} {3 1} {4 -1} {5 1} {6 -1} {7 1}} 1 5
+} -result 2
+
+test overlap-none {selects that take turns never overlap} -body {
+    measure::overlap_time {0 1 2 3 4} {1 1 0 0 0} {0 0 0 1 1} 0.5
+} -result 0.0
+
+test overlap-some {both high from 2 to 3 counts its two intervals} -body {
+    measure::overlap_time {0 1 2 3 4} {1 1 1 0 0} {0 0 1 1 1} 0.5
+} -result 2.0
+
+test overlap-mismatch {records of different lengths fail} -body {
+    measure::overlap_time {0 1 2} {1 1 1} {1 1} 0.5
+} -returnCodes error -match glob -result {*no record*}
+
+# logic records sampled every 0.5 of a unit clock: reset released at 1.25, settle ends at the
+# third edge after it, high range off at 6.25 and low range on at 7.25
+proc logic_case {{low_on 7.25} {settle_again {}}} {
+    set t {}
+    foreach name {clock reset settle sel_high sel_low} {set $name {}}
+    for {set i 0} {$i <= 24} {incr i} {
+        set time [expr {0.5 * $i}]
+        lappend t $time
+        lappend clock [expr {($i % 2) ? 1.0 : 0.0}]
+        lappend reset [expr {$time > 1.25 ? 1.0 : 0.0}]
+        set pulse [expr {$settle_again ne "" && $time > [lindex $settle_again 0] && $time < [lindex $settle_again 1]}]
+        lappend settle [expr {($time < 4.75 || $pulse) ? 1.0 : 0.0}]
+        lappend sel_high [expr {$time < 6.25 ? 1.0 : 0.0}]
+        lappend sel_low [expr {$time > $low_on ? 1.0 : 0.0}]
+    }
+    return [list $t $sel_high $sel_low $settle $clock $reset]
+}
+
+test logic-sequence {three edges of settle, one edge of break, no overlap} -body {
+    measure::logic_sequence {*}[logic_case] 0.5
+} -result {settle_edges 3 settle_rises_after 0 break_edges 1 select_overlap 0.0}
+
+test logic-overlap {a low range closed before the high range opens overlaps, every interval
+        that touches a sample with both high counted} -body {
+    dict get [measure::logic_sequence {*}[logic_case 5.25] 0.5] select_overlap
+} -result 1.5
+
+test logic-settle-again {a settle pulse after the first one is counted} -body {
+    dict get [measure::logic_sequence {*}[logic_case 7.25 {8.2 9.2}] 0.5] settle_rises_after
+} -result 1
+
 test since-shift {the record from 2 s on, its time counted from 2 s} -body {
     measure::since {0 1 2 3 4} {5 6 7 8 9} 2
 } -result {{0 1 2} {7 8 9}}

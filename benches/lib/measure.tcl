@@ -3,7 +3,7 @@
 
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
-        gain_error_db settle_time since read_terms read_raw integrate_power noise_split \
+        gain_error_db settle_time since crossings first_edge rises_between overlap_time logic_sequence read_terms read_raw integrate_power noise_split \
         finite complex_pair ac_value gain_db cmrr_db lowest
 }
 
@@ -190,6 +190,82 @@ proc measure::since {t y start} {
         error "measure: the record ends before $start"
     }
     return [list $times $values]
+}
+
+# times where y crosses level, interpolated, each with 1 for a rise and -1 for a fall
+proc measure::crossings {t y level} {
+    if {[llength $t] != [llength $y] || [llength $t] < 2} {
+        error "measure: no record to cross"
+    }
+    set result {}
+    set above [expr {[lindex $y 0] > $level}]
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set value [lindex $y $i]
+        if {($value > $level) == $above} continue
+        set before [lindex $y $i-1]
+        set start [lindex $t $i-1]
+        set time [expr {$start + ([lindex $t $i] - $start) * ($level - $before) / ($value - $before)}]
+        set above [expr {!$above}]
+        lappend result [list $time [expr {$above ? 1 : -1}]]
+    }
+    return $result
+}
+
+# time of the first crossing of a sense (1 rise, -1 fall) after a time
+proc measure::first_edge {edges sense after} {
+    foreach edge $edges {
+        lassign $edge at direction
+        if {$direction == $sense && $at > $after} {
+            return $at
+        }
+    }
+    error "measure: no edge of sense $sense after $after"
+}
+
+# rises with start < time <= stop
+proc measure::rises_between {edges start stop} {
+    set count 0
+    foreach edge $edges {
+        lassign $edge at direction
+        if {$direction == 1 && $at > $start && $at <= $stop} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# time for which both signals lie above level, counting every interval that touches such a sample
+proc measure::overlap_time {t a b level} {
+    if {[llength $t] != [llength $a] || [llength $t] != [llength $b] || [llength $t] < 2} {
+        error "measure: no record to overlap"
+    }
+    set total 0.0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set now [expr {[lindex $a $i] > $level && [lindex $b $i] > $level}]
+        set before [expr {[lindex $a $i-1] > $level && [lindex $b $i-1] > $level}]
+        if {$now || $before} {
+            set total [expr {$total + [lindex $t $i] - [lindex $t $i-1]}]
+        }
+    }
+    return $total
+}
+
+# the control logic's sequence from its records: the clock edges from the release of reset to the
+# end of its settle, settle pulses after that, edges with both selects open at the first range
+# change, and the time with both selects closed
+proc measure::logic_sequence {t sel_high sel_low settle clock reset level} {
+    foreach name {sel_high sel_low settle clock reset} {
+        set edges($name) [crossings $t [set $name] $level]
+    }
+    set release [first_edge $edges(reset) 1 [lindex $t 0]]
+    set settle_end [first_edge $edges(settle) -1 $release]
+    set high_off [first_edge $edges(sel_high) -1 $settle_end]
+    set low_on [first_edge $edges(sel_low) 1 $settle_end]
+    return [dict create \
+        settle_edges [rises_between $edges(clock) $release $settle_end] \
+        settle_rises_after [rises_between $edges(settle) $settle_end [lindex $t end]] \
+        break_edges [rises_between $edges(clock) $high_off $low_on] \
+        select_overlap [overlap_time $t $sel_high $sel_low $level]]
 }
 
 # name and value of each line "name = value" that ngspice printed

@@ -5,7 +5,9 @@ set blocks {
     xdut.xcore.xinput input
     xdut.xgain2 gain2
     xdut.xbuffer buffer
-    xdut logic
+    xrange_high logic
+    xrange_low logic
+    xsettle logic
 }
 set raw [measure::read_raw [file join $env(SIGNOFF_DIR) noise_spectra.raw]]
 set split [measure::noise_split $raw $blocks {*.xmr*}]
