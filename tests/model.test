@@ -265,10 +265,8 @@ test gain-error-empty {no gains fail} -body {
     model::gain_error_db {}
 } -returnCodes error -match glob -result {*no gains*}
 
-# the model itself, run by its bench on known parameters
-testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
-
-test model-known {gains of 100 and -25 read 99.95 and -24.99 at 300 Hz, under the 10 kHz pole, and the upper corner 9994 Hz} -constraints icarus -setup {
+# the model itself, run by its bench on known parameters; without Icarus the exec fails the test
+test model-known {gains of 100 and -25 read 99.95 and -24.99 at 300 Hz, under the 10 kHz pole, and the upper corner 9994 Hz} -setup {
     set root [file normalize [file join [file dirname [info script]] ..]]
     set folder [file join [temporaryDirectory] model_known]
     file mkdir $folder
