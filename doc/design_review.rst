@@ -182,7 +182,7 @@ The control logic, its flow, the model and the whole-channel transient were revi
    * - 15
      - The routed logic as transistors in the 35 ms channel transient: 2180 s of CPU at tt for the netlist alone, and ngspice stops the kit's flops with timestep too small or moves them without a clock edge.
      - blocks the function rows' CPU budget
-     - The channel transient runs the logic as its RTL in Icarus through d_cosim, with kit buffers driving the switches (133 s to 135 s of CPU a corner). The plan's routed netlist in the channel is replaced by its own transistor bench (finding 18).
+     - The channel transient runs the logic as its RTL in Icarus through d_cosim, with kit buffers driving the switches (134 s to 135 s of CPU a corner). The plan's routed netlist in the channel is replaced by its own transistor bench (finding 18).
      - tran bench, own rows ``logic_*`` and ``tran_cpu``; note in doc/failures
    * - 16
      - A rising clock through the input bridge's unknown band is two posedges in the RTL, so the settle counted 34 edges.

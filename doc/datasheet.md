@@ -66,7 +66,7 @@ The figures below come from `signoff run signoff/sielu.toml` in `.ci/run` on a c
 | Model gain against the transistors | at most 0.3 dB | 0.0001 | 0.0003 | 0.0005 | model against schematic | met |
 | Output recovery after a settle, within 5 mV, 10 samples | at most 4 s (own row) | 0.41 to 7.98 s | | | schematic | missed |
 
-The noise row is out of reach inside the MIM budget: three recorded attempts (doc/attempts/noise_high) reach at best 16.6 uVrms at fast, 85 C, because the input gates' tunnelling current and the pair's flicker noise alone add to at least 13 uVrms with the largest Cin that MIM.gR admits. ngspice's integrated figure is also 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the true figure is a few percent higher. The recovery after a settle is open too (see Limitations).
+The noise row is out of reach inside the MIM budget: three recorded attempts (doc/attempts/noise_high) reach at best 16.6 uVrms at fast, 85 C, because the input gates' tunnelling current and the pair's flicker noise alone add to at least 13 uVrms with the largest Cin that MIM.gR admits. ngspice's integrated figure is also 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the noise figures in this table are that much low. The recovery after a settle is open too (see Limitations).
 
 ## Control logic
 
@@ -74,7 +74,7 @@ sielu_ctrl runs from CLK. RST_N is asserted asynchronously and released through 
 
 | Event | Response |
 |---|---|
-| RST_N rises | the settle stays closed and falls on the 64th rising edge of CLK after the rise (1.95 ms), the synchroniser's two edges included |
+| RST_N rises | the settle switches stay closed and open on the 64th rising edge of CLK after the rise (1.95 ms), the synchroniser's two edges included. The high range closes on the third edge, and if RANGE is low the low range takes over through a range change, inside the settle |
 | RANGE changes | after a two-flop synchroniser, the closed range switch opens on one edge and the new one closes on the next, so both are open for exactly one cycle. A range change never closes the settle switches |
 | SETTLE high | the settle switches close through one gate, without waiting for the clock, and open when SETTLE falls (unless the reset's settle is still running) |
 | RANGE pulse shorter than a cycle | ignored if no edge samples it. If one edge samples it, both switches stay open for two cycles and the old range closes again |

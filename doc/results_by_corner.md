@@ -52,4 +52,4 @@ transistor level.
 | ctrl_select_overlap | 0 | 0 | 0 | ns | schematic |
 | ctrl_settle_forced | 1 | 1 | 1 |  | schematic |
 | ctrl_settle_forced_delay | 0.2567 | 0.3722 | 0.1872 | ns | schematic |
-| tran_cpu | 132.9 | 135.2 | 132.6 | s | schematic |
+| tran_cpu | 134.4 | 135 | 134.3 | s | schematic |
