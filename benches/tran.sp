@@ -17,10 +17,13 @@ vsettle settle_drive 0 0
 * range falls at 22.5 ms, a positive peak of the input
 vrange range_drive 0 pwl(0 {vdd} 22.5m {vdd} 22.5001m 0)
 
-* The rtl's outputs are low at the operating point, so the settle switches are open there and Newton
-* finds no DC level for the floating gates. The gates are held near VCMI for the operating point and
-* released at 0 s, and the power-on reset closes the settle switches at 1 us.
+* The rtl's outputs are low at the operating point, so the settle and range switches are open there
+* and Newton finds no DC level for the floating input gates and second-pair gates (at slow it fell
+* back to a transient operating point). Both are held for the operating point alone, near VCMI and
+* the first stage's drain level, and released at 0 s. The power-on reset closes the settle switches
+* at 1 us and the range switch closes after its release, long before the measured periods.
 .ic v(xdut.xamplifier.xcore.xinput.gp)=0.45 v(xdut.xamplifier.xcore.xinput.gn)=0.45
+.ic v(xdut.xamplifier.x1p)=0.37 v(xdut.xamplifier.x1n)=0.37
 
 .control
 set num_threads=1

@@ -192,7 +192,7 @@ The control logic, its flow, the model and the whole-channel transient were revi
    * - 17
      - The RTL's outputs are low at the operating point, so the gates float there. Started with ``uic`` instead, the input common mode was still settling at the release and cost 1.6 dB at fast.
      - function_corners at fast
-     - The gates are held at 0.45 V for the operating point only, and the reset closes the settle switches at 1 us.
+     - The gates are held at 0.45 V and the second pair's gates, which float while both range switches are open, at 0.37 V, for the operating point only. The reset closes the settle switches at 1 us. Without the second hold the slow corner's operating point fell back to ngspice's transient one.
      - function_corners (0.10 dB at fast); note in doc/failures
    * - 18
      - Nothing simulated the routed netlist as transistors once the transient took the RTL.

@@ -92,7 +92,7 @@ The settle bench releases SETTLE 20 ms after power-up and measures the time unti
 
 sielu_ctrl (rtl/sielu_ctrl.sv) runs from the SoC's 32.768 kHz clock. It holds the settle switches closed during reset and for 64 clock edges after RST_N rises, closes them at once while SETTLE is high, and on a change of RANGE opens the closed range switch one cycle before it closes the other, without a settle. Reset opens both range switches. flow/run.sh takes it through the kit's stock OpenROAD flow into build/flow and writes spice/sielu_ctrl.spice, the routed netlist as kit cells with their wire loads, which sign-off compares with a fresh build.
 
-In the whole-channel transient (benches/tran.sp, every corner) the logic runs as its RTL in Icarus through ngspice's d_cosim (benches/lib/ctrl_rtl.sp), and kit buffers at transistor level drive the range and settle switches. The routed netlist is not simulated as transistors there, for two reasons measured on this machine: 35 ms of the routed netlist alone took 2180 s of CPU, past the 5 minutes that the transient may take a corner, and with microsecond steps between the 32.768 kHz edges ngspice 45 with the kit's PSP models stops the kit's flops with timestep too small or moves them without a clock edge (doc/failures, note on the routed logic at transistor level). The routed netlist runs as transistors in its own bench (benches/ctrl.sp) at every corner instead, on a clock compressed to 10 ns with 0.2 ns edges and 50 ps steps, and at gate level in Icarus in the logic testbench and the reset test. Static timing covers the slow and fast Liberty corners with a 5 % derate. The transient's own rows and the ctrl bench's count the logic's sequence on the switches: 64 edges of settle after reset, one edge with both range switches open at a range change, no settle from it, and no time with both closed.
+In the whole-channel transient (benches/tran.sp, every corner) the logic runs as its RTL in Icarus through ngspice's d_cosim (benches/lib/ctrl_rtl.sp), and kit buffers at transistor level drive the range and settle switches. The routed netlist is not simulated as transistors there, for two reasons measured on this machine in runs outside CI on 2026-12-25: 35 ms of the routed netlist alone took 2180 s of CPU at tt, past the 5 minutes that the transient may take a corner, and with microsecond steps between the 32.768 kHz edges ngspice 45 with the kit's PSP models stops the kit's flops with timestep too small or moves them without a clock edge (doc/failures, note on the routed logic at transistor level). The routed netlist runs as transistors in its own bench (benches/ctrl.sp) at every corner instead, on a clock compressed to 10 ns with 0.2 ns edges and 50 ps steps, and at gate level in Icarus in the logic testbench and the reset test. Static timing covers the slow and fast Liberty corners with a 5 % derate. The transient's own rows and the ctrl bench's count the logic's sequence on the switches: 64 edges of settle after reset, one edge with both range switches open at a range change, no settle from it, and no time with both closed.
 
 The real-number model (model/sielu_channel.sv) contains the RTL of sielu_ctrl and the channel's gain, poles, high-pass corner, input noise, compression and settle. The bench `model` extracts its parameters from the transistors at each corner in the same sign-off run and compares the model's gain with the transistors'. The datasheet gives its equations and parameters, and doc/model_records.md the records that are too long for CI.
 

@@ -91,7 +91,7 @@ The logic is synthesised and routed through the kit's stock OpenROAD flow (flow/
 | setup slack, fast corner | 999.85 ns | routed layout |
 | hold slack, fast corner | 0.073 ns | routed layout |
 
-The routed netlist is written to spice/sielu_ctrl.spice as kit cells with their OpenRCX wire loads, and each sign-off run compares it with a fresh build. It is simulated at transistor level at every corner on a clock compressed to 10 ns (the bench ctrl): 64 edges of settle after reset, one edge with both selects open at a range change, no time with both high, and SETTLE reaching the settle switches in 0.19 ns to 0.37 ns. In the channel transient the logic runs as its RTL through ngspice's d_cosim, because 35 ms of the routed netlist at the real clock took 2180 s of CPU and ngspice moves the kit's flops wrongly with the long steps between 32.768 kHz edges. The logic testbench (3000 seeded random cycles and directed cases around the model) and a reset test that fails on any unknown output run in Icarus on the RTL and on the routed netlist, with no failure and no unknown output.
+The routed netlist is written to spice/sielu_ctrl.spice as kit cells with their OpenRCX wire loads, and each sign-off run compares it with a fresh build. It is simulated at transistor level at every corner on a clock compressed to 10 ns (the bench ctrl): 64 edges of settle after reset, one edge with both selects open at a range change, no time with both high, and SETTLE reaching the settle switches in 0.19 ns to 0.37 ns. In the channel transient the logic runs as its RTL through ngspice's d_cosim, because 35 ms of the routed netlist at the real clock took 2180 s of CPU at tt (a run outside CI on 2026-12-25, noted in doc/failures) and ngspice moves the kit's flops wrongly with the long steps between 32.768 kHz edges. The logic testbench (3000 seeded random cycles and directed cases around the model) and a reset test that fails on any unknown output run in Icarus on the RTL and on the routed netlist, with no failure and no unknown output.
 
 ## Real-number model
 
@@ -118,7 +118,7 @@ The input noise is white plus 1/f from a seeded generator, and a 1/f^2 part (the
 | NOISE_WHITE, NOISE_FLICKER, NOISE_SHOT | weighted fit of the .noise input-referred density to Sw + Sf/f + Sr/f^2 | 1.436e-15 V2/Hz, 2.587e-12 V2, 1.283e-10 V2 Hz |
 | NOISE_SEED, RELEASE_STEP, STEP_S | set by the user | 1, 0 V, 1 us |
 
-The defaults are the figures of the model bench at tt. The model bench (benches/model/model.tcl, the bench `model` of signoff/sielu.toml) runs at each corner in the same sign-off run: it simulates the amplifier's schematic at the settled gates (ac of both ranges and .noise of the high range, one deck), extracts the parameters with Tcl, runs the model in Icarus with a 10 uV, 300 Hz tone in each range and a stepped sweep of the high range, and compares the model's gain with the transistors'.
+The defaults are the figures of the model bench at tt, the same as in the run above. The model bench (benches/model/model.tcl, the bench `model` of signoff/sielu.toml) runs at each corner in the same sign-off run: it simulates the amplifier's schematic at the settled gates (ac of both ranges and .noise of the high range, one deck), extracts the parameters with Tcl, runs the model in Icarus with a 10 uV, 300 Hz tone in each range and a stepped sweep of the high range, and compares the model's gain with the transistors'. Its figures in that run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -144,7 +144,7 @@ Only sielu_core (the bias and the input stage) is drawn, by one Magic script fro
 | DRC errors, kit deck | 0 | layout |
 | LVS | match | layout |
 | area | 278,445 um2 | layout |
-| wiring capacitance added by extraction | 7.06 pF | extracted |
+| wiring capacitance added by extraction (sum of the extracted netlist's capacitors) | 7.06 pF | extracted |
 | first-stage gain, high range (own row, 19.40 to 20.00 dB) | 19.67 dB, against 19.70 dB on the schematic | extracted |
 | first-stage gain, low range (own row, 7.36 to 7.96 dB) | 7.63 dB, against 7.66 dB on the schematic | extracted |
 | bias start-up, both temperature ends (at most 200 us) | 0 to 87.8 us (tt), 0 to 105.1 us (slow), 0 to 72.2 us (fast) | extracted |
