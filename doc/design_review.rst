@@ -182,7 +182,7 @@ The control logic, its flow, the model and the whole-channel transient were revi
    * - 15
      - The routed logic as transistors in the 35 ms channel transient: 2180 s of CPU at tt for the netlist alone, and ngspice stops the kit's flops with timestep too small or moves them without a clock edge.
      - blocks the function rows' CPU budget
-     - The channel transient runs the logic as its RTL in Icarus through d_cosim, with kit buffers driving the switches (134 s to 135 s of CPU a corner). The plan's routed netlist in the channel is replaced by its own transistor bench (finding 18).
+     - The channel transient runs the logic as its RTL in Icarus through d_cosim, with kit buffers driving the switches (143 s to 149 s of CPU a corner). The plan's routed netlist in the channel is replaced by its own transistor bench (finding 18).
      - tran bench, own rows ``logic_*`` and ``tran_cpu``; note in doc/failures
    * - 16
      - A rising clock through the input bridge's unknown band is two posedges in the RTL, so the settle counted 34 edges.
@@ -193,7 +193,7 @@ The control logic, its flow, the model and the whole-channel transient were revi
      - The RTL's outputs are low at the operating point, so the gates float there. Started with ``uic`` instead, the input common mode was still settling at the release and cost 1.6 dB at fast.
      - function_corners at fast
      - The gates are held at 0.45 V and the second pair's gates, which float while both range switches are open, at 0.37 V, for the operating point only. The reset closes the settle switches at 1 us. Without the second hold the slow corner's operating point fell back to ngspice's transient one.
-     - function_corners (0.10 dB at fast); note in doc/failures
+     - function_corners (0.11 dB at fast); note in doc/failures
    * - 18
      - Nothing simulated the routed netlist as transistors once the transient took the RTL.
      - medium

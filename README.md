@@ -14,7 +14,7 @@ Every analog block is a schematic of kit devices, and the bias and input stage (
 
 ## Results
 
-The channel's figures come from the schematic of every analog block, with estimated wire loads and, on the core's inner nets, the gate loads that the drawn core's extraction gives, from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone on 2026-12-26 (1551 s, about 26 minutes, on 8 cores). The model's figures come from the real-number model with parameters taken from the schematic at the same corner in the same run, the logic's from Icarus on the RTL and the routed netlist, and the flow's from the routed layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`). doc/results_by_corner.md lists every row by corner.
+The channel's figures come from the schematic of every analog block, with estimated wire loads and, on the core's inner nets, the gate loads that the drawn core's extraction gives, from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone on 2026-12-26 (1668 s, about 28 minutes, on 8 cores). The model's figures come from the real-number model with parameters taken from the schematic at the same corner in the same run, the logic's from Icarus on the RTL and the routed netlist, and the flow's from the routed layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. The gain, noise and bandwidth rows are the specification's on the extracted core; signoff can't yet map the channel benches' probes onto the extracted core where it sits inside sielu_channel, so the channel runs on the core's schematic and the drawn core's own rows stand in (see below and `signoff/pending`). doc/results_by_corner.md lists every row by corner.
 
 | Row | Limit | tt | slow | fast | Bench | Netlist | State |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The channel's figures come from the schematic of every analog block, with estima
 | power | at most 50 uW | 12.98 | | | power | schematic | met |
 | model_gain | at most 0.3 dB | 0.0001 | 0.0003 | 0.0005 | model | model against schematic | met |
 | function_typical | at most 1 dB gain error | 0.17 | | | tran | schematic, logic as RTL | met |
-| function_corners | at most 1 dB gain error | 0.17 | 0.16 | 0.10 | tran | schematic, logic as RTL | met |
+| function_corners | at most 1 dB gain error | 0.17 | 0.16 | 0.11 | tran | schematic, logic as RTL | met |
 | startup | at most 200 us | 0 to 86.7 | 0 to 103.3 | 0 to 71.6 | startup | schematic | met |
 | logic_bench | no failure | 0 | | | logic | RTL and model, routed netlist | met |
 | logic_reset | no unknown output | 0 | | | logic | RTL and routed netlist | met |
@@ -60,7 +60,7 @@ The project adds rows of its own to the same configuration, from the same run.
 | logic_no_settle_on_range | no settle pulse after it | 0 | 0 | 0 | tran |
 | logic_break_before_make | one edge with both range switches open | 1 | 1 | 1 | tran |
 | logic_select_overlap | no time with both closed | 0 ns | 0 ns | 0 ns | tran |
-| tran_cpu | the transient's CPU time, at most 300 s | 134.4 s | 135.0 s | 134.3 s | tran |
+| tran_cpu | the transient's CPU time, at most 300 s | 142.9 s | 143.0 s | 149.3 s | tran |
 | ctrl_settle_after_reset, ctrl_break_before_make | the same on the routed netlist at transistor level | 64, 1 | 64, 1 | 64, 1 | ctrl |
 | ctrl_select_overlap | no time with both selects high | 0 ns | 0 ns | 0 ns | ctrl |
 | ctrl_settle_forced, ctrl_settle_forced_delay | one settle pulse from settle_i, within 5 ns | 1, 0.26 ns | 1, 0.37 ns | 1, 0.19 ns | ctrl |

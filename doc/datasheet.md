@@ -61,7 +61,7 @@ The figures below come from `signoff run signoff/sielu.toml` in `.ci/run` on a c
 | THD, 300 mVpp output, 100 Hz, low range | at most 1 % | 0.38 to 0.64 | 0.31 to 0.62 | 0.78 to 0.91 | schematic | met |
 | CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 73.27 | | | schematic | met |
 | Power, 1.2 V, 27 C | at most 50 uW | 12.98 uW | | | schematic | met |
-| Gain error of the whole channel in transient, both ranges | at most 1 dB | 0.17 | 0.16 | 0.10 | schematic, logic as RTL | met |
+| Gain error of the whole channel in transient, both ranges | at most 1 dB | 0.17 | 0.16 | 0.11 | schematic, logic as RTL | met |
 | Bias start-up, to 2 % of final current | at most 200 us | 0 to 86.7 | 0 to 103.3 | 0 to 71.6 | schematic | met |
 | Model gain against the transistors | at most 0.3 dB | 0.0001 | 0.0003 | 0.0005 | model against schematic | met |
 | Output recovery after a settle, within 5 mV, 10 samples | at most 4 s (own row) | 0.41 to 7.98 s | | | schematic | missed |

@@ -15,8 +15,8 @@ transistor level.
 | cmrr | 73.27 to 103.9 |  |  | dB | schematic |
 | power | 12.98 |  |  | uW | schematic |
 | model_gain | 0.0001 | 0.0003 | 0.0005 | dB | schematic |
-| function_typical | 0.1694 |  |  | dB | schematic |
-| function_corners | 0.1694 | 0.1582 | 0.1048 | dB | schematic |
+| function_typical | 0.1693 |  |  | dB | schematic |
+| function_corners | 0.1693 | 0.1554 | 0.1053 | dB | schematic |
 | startup | 0 to 86.74 | 0 to 103.3 | 0 to 71.64 | us | schematic |
 | logic_bench | 0 |  |  |  | configured |
 | logic_reset | 0 |  |  |  | configured |
@@ -52,4 +52,4 @@ transistor level.
 | ctrl_select_overlap | 0 | 0 | 0 | ns | schematic |
 | ctrl_settle_forced | 1 | 1 | 1 |  | schematic |
 | ctrl_settle_forced_delay | 0.2567 | 0.3722 | 0.1872 | ns | schematic |
-| tran_cpu | 134.4 | 135 | 134.3 | s | schematic |
+| tran_cpu | 142.9 | 143 | 149.3 | s | schematic |

@@ -4,4 +4,4 @@ With the logic as RTL through d_cosim, the logic's outputs are low at the operat
 
 Fix: the transient computes an operating point again, with the gates held at 0.45 V by `.ic` (which ngspice enforces during the operating point and releases at 0 s), and the power-on reset closes the settle switches at 1 us. The gates then sit at VCMI from 1 us to the release, as in the transient with kit-cell drivers, and the fast corner reads a gain error of 0.10 dB (`.ci/run` of 2026-12-26).
 
-That run's sign-off still noted a transient fallback for the operating point of the bench: at slow, gmin and source stepping failed, because both range switches are open at the operating point too and the second pair's gates (X1P, X1N) float. They are now held at 0.37 V, the first stage's drain level, for the operating point alone, and the slow corner's operating point converges by gmin stepping. The range switch closes about 3.1 ms into the run, before any measured period.
+That run's sign-off still noted a transient fallback for the operating point of the bench: at slow, gmin and source stepping failed, because both range switches are open at the operating point too and the second pair's gates (X1P, X1N) float. They are now held at 0.37 V, the first stage's drain level, for the operating point alone, and the slow corner's operating point converges by gmin stepping (gain error 0.16 dB at slow and 0.11 dB at fast, `.ci/run` of 2026-12-26 after the change). The range switch closes about 3.1 ms into the run, before any measured period.
