@@ -19,25 +19,25 @@ foreach range high low
   * the same current density.
   op
   let ut = v(ut)
-  let vdss_pair = @n.xdut.xgain2.xmp.nsg13_lv_pmos[vdss]
-  let vdss_tail = @n.xdut.xgain2.xmt1.nsg13_lv_pmos[vdss] + @n.xdut.xgain2.xmc1.nsg13_lv_pmos[vdss]
-  let margin_input_p = (v(xdut.xcore.xinput.tail) - v(xdut.xcore.xinput.dp) - vdss_pair) / ut
-  let margin_input_n = (v(xdut.xcore.xinput.tail) - v(xdut.xcore.xinput.dn) - vdss_pair) / ut
+  let vdss_pair = @n.xgain2.xmp.nsg13_lv_pmos[vdss]
+  let vdss_tail = @n.xgain2.xmt1.nsg13_lv_pmos[vdss] + @n.xgain2.xmc1.nsg13_lv_pmos[vdss]
+  let margin_input_p = (v(xcore.xinput.tail) - v(xcore.xinput.dp) - vdss_pair) / ut
+  let margin_input_n = (v(xcore.xinput.tail) - v(xcore.xinput.dn) - vdss_pair) / ut
   let sat_signal_min_ut = min(margin_input_p, margin_input_n)
   foreach device xgain2.xmp xgain2.xmn xbuffer.xmfp xbuffer.xmfn
-    let margin = (@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss]) / ut
+    let margin = (@n.{$device}.nsg13_lv_pmos[vds] - @n.{$device}.nsg13_lv_pmos[vdss]) / ut
     if margin < sat_signal_min_ut
       let sat_signal_min_ut = margin
     end
   end
   let sat_source_min_ut = 1e3
   foreach device xgain2.xmt1 xgain2.xmt2 xgain2.xmc1 xgain2.xmc2 xbuffer.xmsp1 xbuffer.xmsp2 xbuffer.xmsp3 xbuffer.xmsp4 xbuffer.xmsn1 xbuffer.xmsn2 xbuffer.xmsn3 xbuffer.xmsn4
-    let margin = (@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss]) / ut
+    let margin = (@n.{$device}.nsg13_lv_pmos[vds] - @n.{$device}.nsg13_lv_pmos[vdss]) / ut
     if margin < sat_source_min_ut
       let sat_source_min_ut = margin
     end
   end
-  let tail_headroom_mv = (v(vdd) - v(xdut.xcore.xinput.tail) - vdss_tail) * 1e3
+  let tail_headroom_mv = (v(vdd) - v(xcore.xinput.tail) - vdss_tail) * 1e3
   echo "sat_signal_min_ut = $&sat_signal_min_ut"
   echo "sat_source_min_ut = $&sat_source_min_ut"
   echo "tail_headroom_mv = $&tail_headroom_mv"
@@ -56,6 +56,18 @@ foreach range high low
     meas ac gain_low_db find response at=300
     wrdata ac_low.txt differential
   end
+
+  * gain at the bottom of the band against the midband, where the high-pass corner reaches
+  meas ac midband_{$range}_db find response at=300
+  meas ac gain_{$range}_0p5hz_db find response at=0.5
+  meas ac gain_{$range}_1hz_db find response at=1
+  meas ac gain_{$range}_10hz_db find response at=10
+  let relative_0p5 = gain_{$range}_0p5hz_db - midband_{$range}_db
+  let relative_1 = gain_{$range}_1hz_db - midband_{$range}_db
+  let relative_10 = gain_{$range}_10hz_db - midband_{$range}_db
+  echo "gain_{$range}_0p5hz_rel_db = $&relative_0p5"
+  echo "gain_{$range}_1hz_rel_db = $&relative_1"
+  echo "gain_{$range}_10hz_rel_db = $&relative_10"
 
   alter vrange dc=0
   set high = 0

@@ -3,6 +3,7 @@ Sielu core alone, first-stage gain at its settled gates, both ranges
 .include ../spice/sielu_buffer.spice
 .include ../spice/sielu_rseg11.spice
 .include lib/hold_core.sp
+.include lib/solver.sp
 
 xdut vdd 0 inp inn sel_high sel_low settle x1p x1n vbp vbpc sielu_core
 

@@ -2,6 +2,7 @@ Sielu core bias start-up from a fast and a slow supply ramp and from the dead st
 .include ../spice/sielu_gain2.spice
 .include ../spice/sielu_buffer.spice
 .include ../spice/sielu_rseg11.spice
+.include lib/solver.sp
 
 xdut vdd 0 inp inn sel_high sel_low settle x1p x1n vbp vbpc sielu_core
 

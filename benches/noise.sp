@@ -12,6 +12,8 @@ vsettle settle_drive 0 0
 .control
 set num_threads=1
 
+* the hold ran under KLU, and the noise analysis, which KLU refuses, runs under SPARSE
+option sparse
 noise v(outp,outn) vinp dec 20 1 5k 1
 
 * spectra of every term, for the split by kind and block

@@ -48,7 +48,7 @@ set yrange \[0:45\]
 set grid
 set xlabel 'frequency (Hz)'
 set ylabel 'gain, source to ADC input (dB)'
-set title 'Gain, schematic, signoff run'
+set title 'Gain, extracted core, signoff run'
 set key bottom center
 plot [join $curves {, }]"
 
@@ -73,7 +73,7 @@ set logscale xy
 set grid
 set xlabel 'frequency (Hz)'
 set ylabel 'input noise density (nV/sqrt(Hz))'
-set title 'Input-referred noise, high range, schematic, signoff run'
+set title 'Input-referred noise, high range, extracted core, signoff run'
 plot [join $curves {, }]"
 
 # distortion against swing: the transistors' three points at each corner and the model's record
@@ -87,11 +87,11 @@ foreach {corner temp} {tt 85 slow -20 fast 85} {
         set columns [measure::read_columns $path $width]
         set time [lindex $columns 0]
         set output [lindex $columns end]
-        lassign [measure::harmonic $time $output 100 1 0.01 2] cosine sine
-        lappend rows [list [expr {2.0 * hypot($cosine, $sine)}] [measure::thd_pct $time $output 100 0.01 2]]
+        lassign [measure::harmonic $time $output 100 1 0.02 2] cosine sine
+        lappend rows [list [expr {2.0 * hypot($cosine, $sine)}] [measure::thd_pct $time $output 100 0.02 2]]
     }
     write_table [file join $data thd_$corner.txt] [lsort -real -index 0 $rows]
-    lappend curves "'[file join $data thd_$corner.txt]' with linespoints title 'schematic, $corner, $temp C'"
+    lappend curves "'[file join $data thd_$corner.txt]' with linespoints title 'extracted core, $corner, $temp C'"
 }
 if {![file readable $record]} {
     error "plots: no model linearity record $record"

@@ -18,17 +18,17 @@ vsettle settle_drive 0 dc {vdd} pwl(0 0 100u {vdd})
 * at the supply, nmos gates at 0 V) and releases it at 0 s; only the start-up circuit moves the
 * multiplier out of it within the row's time.
 .param dead_high=0
-.ic v(xdut.xcore.xbias.vg)={dead_high} v(xdut.xcore.xbias.vs8)={dead_high}
-.ic v(xdut.vbp)={dead_high} v(xdut.vbpc)={dead_high} v(xdut.xcore.xinput.tail)={dead_high}
-.ic v(xdut.xcore.xbias.vnc)=0 v(xdut.xcore.xbias.vn)=0 v(xdut.xcore.xinput.vcmi)=0
-.ic v(xdut.xcore.xinput.gp)=0 v(xdut.xcore.xinput.gn)=0 v(xdut.x1p)=0 v(xdut.x1n)=0
+.ic v(xcore.xbias.vg)={dead_high} v(xcore.xbias.vs8)={dead_high}
+.ic v(vbp)={dead_high} v(vbpc)={dead_high} v(xcore.xinput.tail)={dead_high}
+.ic v(xcore.xbias.vnc)=0 v(xcore.xbias.vn)=0 v(xcore.xinput.vcmi)=0
+.ic v(xcore.xinput.gp)=0 v(xcore.xinput.gn)=0 v(x1p)=0 v(x1n)=0
 
 .control
 set num_threads=1
 
 * live operating point: the drop across R is F n UT
 op
-let vr_op = v(vdd) - v(xdut.xcore.xbias.vs8)
+let vr_op = v(vdd) - v(xcore.xbias.vs8)
 let bias_vr_ut = vr_op / v(ut)
 let supply_final = v(supply)
 set supply_final = $&supply_final
@@ -36,13 +36,13 @@ echo "bias_vr_ut = $&bias_vr_ut"
 print vr_op > startup_op.txt
 
 tran 100n 400u 0 200n uic
-let vr = v(vdd) - v(xdut.xcore.xbias.vs8)
+let vr = v(vdd) - v(xcore.xbias.vs8)
 wrdata startup_wave.txt vr
 
 alter @vsupply[pwl] = [ 0 0 10m $supply_final ]
 alter @vsettle[pwl] = [ 0 0 10m $supply_final ]
 tran 1u 10.4m 0 2u uic
-let vr = v(vdd) - v(xdut.xcore.xbias.vs8)
+let vr = v(vdd) - v(xcore.xbias.vs8)
 wrdata startup_slow_wave.txt vr
 
 alterparam dead_high = $supply_final
@@ -50,7 +50,7 @@ reset
 alter @vsupply[pwl] = [ 0 $supply_final 1 $supply_final ]
 alter @vsettle[pwl] = [ 0 $supply_final 1 $supply_final ]
 tran 100n 400u 0 200n
-let vr = v(vdd) - v(xdut.xcore.xbias.vs8)
+let vr = v(vdd) - v(xcore.xbias.vs8)
 wrdata startup_dead_wave.txt vr
 .endc
 .end

@@ -22,8 +22,8 @@ vrange range_drive 0 pwl(0 {vdd} 22.5m {vdd} 22.5001m 0)
 * back to a transient operating point). Both are held for the operating point alone, near VCMI and
 * the first stage's drain level, and released at 0 s. The power-on reset closes the settle switches
 * at 1 us and the range switch closes after its release, long before the measured periods.
-.ic v(xdut.xamplifier.xcore.xinput.gp)=0.45 v(xdut.xamplifier.xcore.xinput.gn)=0.45
-.ic v(xdut.xamplifier.x1p)=0.37 v(xdut.xamplifier.x1n)=0.37
+.ic v(xcore.xinput.gp)=0.45 v(xcore.xinput.gn)=0.45
+.ic v(x1p)=0.37 v(x1n)=0.37
 
 .control
 set num_threads=1
@@ -31,7 +31,7 @@ tran 20u 35m 0 20u
 let vin = v(ep,en)
 let vout = v(outp,outn)
 wrdata tran_wave.txt vin vout
-wrdata tran_logic.txt v(xdut.sel_high) v(xdut.sel_low) v(xdut.settle_int) v(clk) v(rst_n) v(vdd)
+wrdata tran_logic.txt v(sel_high) v(sel_low) v(settle_int) v(clk) v(rst_n) v(vdd)
 rusage trantime > tran_time.txt
 .endc
 .end

@@ -229,3 +229,63 @@ The control logic, its flow, the model and the whole-channel transient were revi
      - low
      - Own row ``tran_cpu`` (at most 300 s).
      - tran bench
+
+Review of the landed design
+---------------------------
+
+After the control logic, the model and the drawn core had landed, the design was reviewed as built by a reviewer who had no part in it, who read the specification, the plan, every block's netlist, the benches, the configurations, the pending list, the records and the layout script and worked the sizes by hand (findings 27 to 31). Findings 25, 26, 32 and 33 come from the clean-clone CI run of 2026-12-26, its logs, one throwaway operating point of the extraction and a throwaway run of the distortion bench with a longer record. Figures in the last column are from the runs that the rows and their failure notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 25
+     - The specification judges gain, noise and bandwidth on the extracted core, but every channel bench reached the core through sielu_amplifier, where signoff does not map a probe onto an extraction, so every channel row ran on the core's schematic.
+     - the extracted rows were not judged
+     - The fixtures (benches/lib/amplifier.sp, channel.sp) instantiate sielu_core, sielu_gain2 and sielu_buffer at the top of the deck with sielu_amplifier's and sielu_channel's connections and wire loads, and sielu_core has its layout key in signoff/sielu.toml. The core's inner wire loads left the fixtures, because the extraction carries them. signoff's table marks the rows "on the schematic", because it calls a bench's netlist a schematic wherever one block is one (sielu_gain2, sielu_buffer, the kit's logic cells); each run's cells.spice holds the core "extracted by the project".
+     - every channel row at every corner on the extraction; tests/fixtures.test (the fixtures against sielu_amplifier and sielu_channel, with slips that must be caught)
+   * - 26
+     - Every operating point of the extraction took about 50 s under SPARSE, and one core_ac point 14.5 minutes, so the channel could not run on it inside CI.
+     - blocks finding 25 within the CI time
+     - KLU for operating points, searches, ac and transients (benches/lib/solver.sp) and SPARSE for the noise analyses: 0.84 s against 35.3 s for one operating point. The transient also missed its CPU row on Magic's netlist (491 s), so the channel simulates the project's own extraction, Magic's netlist with each transistor's fingers joined (layout/merge_fingers.tcl), with all of Magic's capacitance: 180 s to 230 s a corner.
+     - doc/failures, note on the extraction's CPU time (KLU against SPARSE throughout at one point of the ac and noise benches); own row tran_cpu; CI time
+   * - 27
+     - The high-pass corner, set by the gates' tunnelling current through the pseudo-resistors, takes the gain at 1 Hz 5.6 dB down at tt, 27 C and 20 dB down at fast, 85 C (extracted core), while the gain rows are read at 300 Hz.
+     - in-band gain for EEG and ECG; stretch row highpass_hot
+     - The ac bench prints the gain at 0.5 Hz, 1 Hz and 10 Hz against 300 Hz at every point, and the datasheet gives the corner and those gains at every corner and temperature (doc/band_by_corner.md). The attempt that splits the gate's conductance and acts on its largest term is not made yet.
+     - ac bench: ``fhp_high_hz``, ``gain_high_1hz_rel_db`` and the others
+   * - 28
+     - CMRR read 73.27 dB against 70 dB, but the bench accepted gates held to 0.5 % of their current, which moves the common-mode leak by up to 3 dB.
+     - cmrr may fail in silicon
+     - On the extraction a single reading of the held current scattered by up to 4 % of the gate current, so the 0.5 % gate judged noise. The search now only brackets the zero, and the bench fits a plane to each gate's held current at 24 points about it, without transient operating points and outliers. cmrr_db is the CMRR with the leak grown by twice the move that the fit's standard errors give (about 2 dB near 75 dB), and every sample prints cmrr_error_db and cmrr_hold_pct beside it. The shared search also takes its first two operating points again where they fall back to transient ones, because one sample had read VCMI from such a point and given no figure.
+     - cmrr bench, 30 samples, each with its hold error
+   * - 29
+     - The pseudo-resistors' n-wells sit on the input gates, and their junction to the substrate was in no simulation. The kit's diode ddnwpsub at the drawn area and perimeter carries 43 pA a gate at 85 C, more than the tunnelling current at tt and slow, so the gates settle 34 mV and 83 mV below VCMI and the input pair falls to 1.92 UT and 1.76 UT above saturation.
+     - signal_saturation at 85 C; offset and CMRR at 85 C
+     - The junction is in every channel bench (benches/lib/wells.sp) with a lognormal mismatch of sigma 0.135 a gate. The runs call for moving the wells off the gates, a change of the input stage's schematic and layout, so signal_saturation stays open until then.
+     - ac, noise and cmrr benches at 85 C with and without the junction; doc/failures, note on the pseudo-resistor wells; signoff/pending
+   * - 30
+     - The distortion bench ran fast at 1.3 V only, while the smallest signal margin is at fast, 1.1 V, 85 C.
+     - thd_low at fast, 1.1 V, 85 C
+     - ``make crossings`` runs the distortion bench there at 300 mVpp within 0.1 %: 0.404 %.
+     - make crossings, doc/crossings.md
+   * - 31
+     - The pseudo-resistors stand P P N N P P N N in one row, and the two sides' Cin are two blocks about 280 um apart, so a gradient offsets one gate against the other.
+     - cmrr and offset in silicon
+     - Not changed yet. The pseudo-resistors and Cin are redrawn with the input stage's next change.
+     - none yet
+   * - 32
+     - The quietest point of the noise attempts was left out because a settle to VCMI recovers slowly on it.
+     - noise and high-pass corner worse than reachable
+     - Not changed yet. The settle to each gate's own level comes with the input stage's next change. On the extracted core with the well junctions the present settle recovers within 3.5 s on all ten samples.
+     - settle bench, own row settle_recovery
+   * - 33
+     - The distortion bench opened its window 5 ms after the settle release, inside the decay of the tone's start, and read 0.82 % at fast, 85 C where the circuit settles to about 0.37 %.
+     - thd_low's figure at fast overstated about twofold
+     - The tone rises over half a period from the release as a raised cosine, which leaves a sixth of the step, and the harmonics are taken over two periods from 20 ms of a 40 ms record, checked against 200 ms records at fast, 85 C.
+     - distortion bench at every corner; doc/failures, note on the distortion read through the high-pass transient

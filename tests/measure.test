@@ -64,6 +64,23 @@ test thd-outside {a window beyond the record fails} -body {
     measure::thd_pct $t $y 100 0.02 5
 } -returnCodes error -match glob -result {*outside the record*}
 
+# analysis time
+test time-sum {five analyses of 4.5 s to 10 s add up to 42 s} -body {
+    measure::analysis_seconds [file join $cases thd_time.txt] 5
+} -result 42.0
+
+test time-count {a run that wrote five times where four were expected fails} -body {
+    measure::analysis_seconds [file join $cases thd_time.txt] 4
+} -returnCodes error -match glob -result {*5 analysis times, not 4*}
+
+test time-garbled {a line without its number fails} -body {
+    measure::analysis_seconds [file join $cases thd_time_garbled.txt] 5
+} -returnCodes error -match glob -result {*no analysis time*}
+
+test time-missing {a missing file fails} -body {
+    measure::analysis_seconds [file join $cases no_such_time.txt] 5
+} -returnCodes error -match glob -result {*no file*}
+
 # signed gain
 test gain-positive {an output of 100 times the input reads 100} -body {
     lassign [tone 100 1e-3 0] t x
@@ -306,6 +323,22 @@ test noise-unknown-term {a term of no known kind fails} -body {
         columns {{1 2} {1e-6 1e-6} {1e-4 1e-4} {1e-4 1e-4}}} $blocks *.xpseudo*
 } -returnCodes error -match glob -result {*no known kind*}
 
+test noise-junction {a junction diode's shot noise counts as other and its series resistance as thermal} -body {
+    set split [measure::noise_split {names {frequency inoise_spectrum onoise_spectrum onoise_d.xwellp.douter
+            onoise_d.xwellp.douter_id onoise_d.xwellp.douter_rs onoise_d.xwellp.douter_1overf}
+        columns {{1 2} {1e-6 1e-6} {1e-4 1e-4} {1e-4 1e-4} {8e-5 8e-5} {6e-5 6e-5} {0 0}}} $blocks *.xpseudo*]
+    set result {}
+    foreach kind {other thermal gate_shot flicker} {
+        lappend result $kind [format %.3f [expr {1e6 * [dict get $split $kind]}]]
+    }
+    set result
+} -result {other 0.800 thermal 0.600 gate_shot 0.000 flicker 0.000}
+
+test noise-junction-unknown {a junction term of no known kind fails} -body {
+    measure::noise_split {names {frequency inoise_spectrum onoise_spectrum onoise_d.xwellp.douter_ix}
+        columns {{1 2} {1e-6 1e-6} {1e-4 1e-4} {1e-4 1e-4}}} $blocks *.xpseudo*
+} -returnCodes error -match glob -result {*no known kind*}
+
 # name = value lines
 test terms-read {names and values of a printed list} -body {
     set terms [measure::read_terms [file join $cases noise_terms.txt]]
@@ -401,5 +434,77 @@ test lowest-garbled {a value that is no number fails} -body {
 test lowest-odd {a name without a value fails} -body {
     measure::lowest {high 76.91 low}
 } -returnCodes error -match glob -result {*no list of names and values*}
+
+# leak ratio and its bound from the held gates
+test leak-ratio-known {0.006 - 0.008j against 60 + 80j reads -2.8e-5 - 9.6e-5j} -body {
+    lassign [measure::leak_ratio {60 80} {0.006 -0.008}] re im
+    format "%.3e %.3e" $re $im
+} -result {-2.800e-05 -9.600e-05}
+
+test leak-ratio-sign {an inverted common mode turns the ratio round} -body {
+    lassign [measure::leak_ratio {100 0} {0 -0.01}] re im
+    format "%.1e %.1e" $re $im
+} -result {0.0e+00 -1.0e-04}
+
+test leak-ratio-no-gain {a zero differential gain fails} -body {
+    measure::leak_ratio {0 0} {0.01 0}
+} -returnCodes error -match glob -result {*no differential gain*}
+
+test leak-bound-known {moves of 5e-5 and 1e-4 for 0.5 mV, errors of 0.1 mV and 0.2 mV, twice in quadrature} -body {
+    format %.4e [measure::leak_bound {1e-4 0} {1.5e-4 0} {1e-4 1e-4} 0.5 0.1 0.2]
+} -result 8.2462e-05
+
+test leak-bound-gates {the same moves on the other gates pair with the other errors} -body {
+    format %.4e [measure::leak_bound {1e-4 0} {1e-4 1e-4} {1.5e-4 0} 0.5 0.1 0.2]
+} -result 5.6569e-05
+
+test leak-bound-coverage {one standard error gives half of two} -body {
+    format %.4e [measure::leak_bound {1e-4 0} {1.5e-4 0} {1e-4 1e-4} 0.5 0.1 0.2 1.0]
+} -result 4.1231e-05
+
+test leak-bound-no-shift {a zero shift fails} -body {
+    measure::leak_bound {1e-4 0} {1.5e-4 0} {1e-4 1e-4} 0 0.1 0.2
+} -returnCodes error -match glob -result {*gives no slope*}
+
+test leak-bound-negative {a negative level error fails} -body {
+    measure::leak_bound {1e-4 0} {1.5e-4 0} {1e-4 1e-4} 0.5 -0.1 0.2
+} -returnCodes error -match glob -result {*negative error*}
+
+test leak-bound-garbled {a moved ratio that is no pair fails} -body {
+    measure::leak_bound {1e-4 0} {1.5e-4} {1e-4 1e-4} 0.5 0.1 0.2
+} -returnCodes error -match glob -result {*no complex pair*}
+
+test cmrr-bound-none {a leak of 1e-4 with no bound reads 80 dB} -body {
+    format %.2f [measure::cmrr_bound_db {6e-5 8e-5} 0.0]
+} -result 80.00
+
+test cmrr-bound-doubled {a bound as large as the leak takes 6.02 dB off} -body {
+    format %.2f [measure::cmrr_bound_db {6e-5 -8e-5} 1e-4]
+} -result 73.98
+
+test cmrr-bound-negative {a negative bound fails} -body {
+    measure::cmrr_bound_db {6e-5 8e-5} -1e-5
+} -returnCodes error -match glob -result {*no size*}
+
+test cmrr-bound-nothing {no leak and no bound fails} -body {
+    measure::cmrr_bound_db {0 0} 0.0
+} -returnCodes error -match glob -result {*no common-mode gain*}
+
+# printed figures
+test printed-last {the last line of a name counts} -body {
+    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_level_error_p_mv
+} -result 0.0958075
+
+test printed-other {a name that only ends like another is not taken} -body {
+    measure::printed [viewFile [file join $cases cmrr_log.txt]] hold_pct
+} -result 1.61862
+
+test printed-missing {a figure the run did not print fails} -body {
+    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_shift_mv
+} -returnCodes error -match glob -result {*printed no cmrr_shift_mv*}
+
+test printed-garbled {a figure printed as nan fails} -body {
+    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_level_error_n_mv
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests

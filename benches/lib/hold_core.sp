@@ -6,9 +6,11 @@ vholdn holdn 0 0.4
 
 .control
 set hold_vcmi = xdut.xinput.vcmi
+set hold_gate_p = xdut.xinput.gp
+set hold_gate_n = xdut.xinput.gn
 
-* Every operating point of the extracted core takes about a minute, so the search takes larger steps
-* and stops at 1 % of the gate current, which moves the gain by far less than the row's margin.
+* a coarser search, larger steps and a stop at 1 % of the gate current, which moves the gain by far
+* less than the row's margin
 set hold_step = 0.04
 set hold_tolerance = 1e-2
 .endc

@@ -1,25 +1,59 @@
 * search for the gates' settled level, for a bench that ties each gate through 1e18 H to the
-* source vholdp or vholdn and names VCMI in the variable hold_vcmi
+* source vholdp or vholdn and names VCMI and the gates in the variables hold_vcmi, hold_gate_p and
+* hold_gate_n
 .control
 set num_threads=1
 
+* An operating point that falls back to a transient one leaves the gates off their sources and
+* reads a false VCMI and gate current, which the whole search then follows. Each of the first two
+* points is therefore taken again, with the sources 2 mV higher, until both gates sit on their
+* sources, three times at most.
+let hold_level = 0.4
+let tries = 0
+let slip = 1
+while slip > 1e-6
+  alter vholdp dc = hold_level
+  alter vholdn dc = hold_level
+  op
+  let hold_read = v($hold_vcmi)
+  let hold_slip = max(abs(v($hold_gate_p) - v(holdp)), abs(v($hold_gate_n) - v(holdn)))
+  set hold_plot = $curplot
+  setplot const
+  let vcmi = {$hold_plot}.hold_read
+  let slip = {$hold_plot}.hold_slip
+  destroy {$hold_plot}
+  let tries = tries + 1
+  let hold_level = hold_level + 2e-3
+  if tries > 3
+    break
+  end
+end
+echo "hold_vcmi_slip_v = $&slip"
+
 * gate current with the pseudo-resistors at zero drop
-op
-let hold_read = v($hold_vcmi)
-set hold_plot = $curplot
-setplot const
-let vcmi = {$hold_plot}.hold_read
-destroy {$hold_plot}
-alter vholdp dc = vcmi
-alter vholdn dc = vcmi
-op
-let hold_read_p = i(vholdp)
-let hold_read_n = i(vholdn)
-set hold_plot = $curplot
-setplot const
-let gate_at_vcmi_p = {$hold_plot}.hold_read_p
-let gate_at_vcmi_n = {$hold_plot}.hold_read_n
-destroy {$hold_plot}
+let hold_level = vcmi
+let tries = 0
+let slip = 1
+while slip > 1e-6
+  alter vholdp dc = hold_level
+  alter vholdn dc = hold_level
+  op
+  let hold_read_p = i(vholdp)
+  let hold_read_n = i(vholdn)
+  let hold_slip = max(abs(v($hold_gate_p) - v(holdp)), abs(v($hold_gate_n) - v(holdn)))
+  set hold_plot = $curplot
+  setplot const
+  let gate_at_vcmi_p = {$hold_plot}.hold_read_p
+  let gate_at_vcmi_n = {$hold_plot}.hold_read_n
+  let slip = {$hold_plot}.hold_slip
+  destroy {$hold_plot}
+  let tries = tries + 1
+  let hold_level = hold_level + 2e-3
+  if tries > 3
+    break
+  end
+end
+echo "hold_gate_slip_v = $&slip"
 * a bench may set hold_tolerance (of the gate current) and hold_step (in V) before the search
 if $?hold_tolerance = 0
   set hold_tolerance = 1e-3

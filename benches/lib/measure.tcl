@@ -4,7 +4,7 @@
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
         gain_error_db settle_time since crossings first_edge rises_between overlap_time logic_sequence read_terms read_raw integrate_power noise_split \
-        finite complex_pair ac_value gain_db cmrr_db lowest
+        finite complex_pair ac_value gain_db cmrr_db lowest analysis_seconds
 }
 
 # read a wrdata file into a list of columns
@@ -116,6 +116,33 @@ proc measure::thd_pct {t y f start periods {last 9}} {
         set power [expr {$power + $a * $a + $b * $b}]
     }
     return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# sum of the analysis times that ngspice's 'rusage time' wrote, one line for
+# each of the expected number of analyses
+proc measure::analysis_seconds {path count} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$} $line -> seconds]
+                || ![string is double -strict $seconds] || $seconds < 0.0} {
+            error "measure: $path has a line that is no analysis time: $line"
+        }
+        set total [expr {$total + $seconds}]
+        incr found
+    }
+    if {$found != $count} {
+        error "measure: $path holds $found analysis times, not $count"
+    }
+    return $total
 }
 
 # in-phase ratio of y to x at f; negative when y is inverted
@@ -420,6 +447,7 @@ proc measure::noise_split {raw blocks pseudo_pattern} {
         _igs gate _igd gate _igb gate _ibd other _ibs other
         _rjund thermal _rjuns thermal _rbulk thermal _rdrain thermal
         _rgate thermal _rsource thermal _rwell thermal
+        _id other _rs thermal
     }
     set kinds [dict create gate_shot 0.0 pseudo_shot 0.0 flicker 0.0 thermal 0.0 other 0.0]
     set parts [dict create]
@@ -579,4 +607,71 @@ proc measure::lowest {figures} {
         }
     }
     return $worst
+}
+
+# value of the last line 'name = number' in a run's printed text
+proc measure::printed {text name} {
+    if {![regexp {^\w+$} $name]} {
+        error "measure: $name is no figure name"
+    }
+    set value {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name = (\\S+)\\s*\$" $line -> found]} {
+            set value $found
+        }
+    }
+    if {$value eq ""} {
+        error "measure: the run printed no $name"
+    }
+    if {![measure::finite $value]} {
+        error "measure: $name is $value, not a number"
+    }
+    return $value
+}
+
+# common-mode over differential gain {re im}, the leak referred to the input
+proc measure::leak_ratio {differential common} {
+    lassign [measure::complex_pair $differential] dre dim
+    lassign [measure::complex_pair $common] cre cim
+    set scale [expr {$dre * $dre + $dim * $dim}]
+    if {$scale == 0.0} {
+        error "measure: no differential gain"
+    }
+    return [list [expr {($cre * $dre + $cim * $dim) / $scale}] \
+        [expr {($cim * $dre - $cre * $dim) / $scale}]]
+}
+
+# bound on a leak ratio's error: the ratio's move for a shift of each gate's level, scaled to
+# that gate's standard error, the two gates in quadrature, times the coverage factor
+proc measure::leak_bound {ratio moved_p moved_n shift error_p error_n {coverage 2.0}} {
+    foreach value [list $shift $error_p $error_n $coverage] {
+        if {![measure::finite $value]} {
+            error "measure: $value is not a number"
+        }
+    }
+    if {$shift <= 0.0} {
+        error "measure: a shift of $shift gives no slope"
+    }
+    if {$error_p < 0.0 || $error_n < 0.0 || $coverage < 0.0} {
+        error "measure: a negative error or coverage"
+    }
+    lassign [measure::complex_pair $ratio] re im
+    lassign [measure::complex_pair $moved_p] pre pim
+    lassign [measure::complex_pair $moved_n] nre nim
+    set slope_p [expr {hypot($pre - $re, $pim - $im) / $shift}]
+    set slope_n [expr {hypot($nre - $re, $nim - $im) / $shift}]
+    return [expr {$coverage * hypot($slope_p * $error_p, $slope_n * $error_n)}]
+}
+
+# CMRR in dB from a leak ratio {re im} whose magnitude is grown by a bound
+proc measure::cmrr_bound_db {ratio bound} {
+    lassign [measure::complex_pair $ratio] re im
+    if {![measure::finite $bound] || $bound < 0.0} {
+        error "measure: bound $bound is no size"
+    }
+    set leak [expr {hypot($re, $im) + $bound}]
+    if {$leak == 0.0} {
+        error "measure: no common-mode gain"
+    }
+    return [expr {-20.0 * log10($leak)}]
 }

@@ -4,13 +4,39 @@ source [file join [file dirname [info script]] extract.tcl]
 set root [pwd]
 set work $env(SIGNOFF_DIR)
 
+# The bench's fixtures probe the core's inner nets as in its schematic (xcore.xinput.gp). signoff
+# renames such probes for its own decks only, so where the netlist holds the drawn core's flat
+# extraction, whose nets are named xinput_gp, this deck takes copies renamed the same way.
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set netlist [read_text $env(SIGNOFF_NETLIST)]
+if {![regexp -nocase -line {^\.subckt\s+sielu_core\s} $netlist]} {
+    puts stderr "model: the netlist holds no sielu_core"
+    exit 1
+}
+set flat [expr {![regexp -nocase -line {^\s*xbias\s.*\msielu_bias\s*$} $netlist]}]
+file mkdir [file join $work lib]
+foreach path [glob [file join $root benches lib *.sp]] {
+    set text [read_text $path]
+    if {$flat} {
+        regsub -all -nocase {\mxcore\.(xbias|xinput)\.} $text {xcore.\1_} text
+    }
+    set handle [open [file join $work lib [file tail $path]] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # transistor response at the settled gates
 # One deck holds the gate search, the ac of both ranges and the noise, so the search runs once.
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @VDD@ $env(SIGNOFF_VDD)] {Sielu model extraction, ac of both ranges and input noise at the settled gates
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root @WORK@ $work @VDD@ $env(SIGNOFF_VDD)] {Sielu model extraction, ac of both ranges and input noise at the settled gates
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/lib/amplifier.sp
-.include @ROOT@/benches/lib/hold.sp
+.include @WORK@/lib/amplifier.sp
+.include @WORK@/lib/hold.sp
 
 vdd vdd 0 {vdd}
 vinp ep body dc 0 ac 0.5
@@ -25,8 +51,8 @@ set wr_singlescale
 foreach range high low
   op
   let output_cm = (v(outp) + v(outn)) / 2
-  let second_ids = @n.xdut.xgain2.xmp.nsg13_lv_pmos[ids]
-  let second_gm = @n.xdut.xgain2.xmp.nsg13_lv_pmos[gm]
+  let second_ids = @n.xgain2.xmp.nsg13_lv_pmos[ids]
+  let second_gm = @n.xgain2.xmp.nsg13_lv_pmos[gm]
   echo "output_cm_$range = $&output_cm"
   echo "second_ids_$range = $&second_ids"
   echo "second_gm_$range = $&second_gm"
@@ -34,15 +60,17 @@ foreach range high low
   * 3 uHz start puts 300 Hz on a point of the sweep
   ac dec 20 3u 3meg
   let output = v(outp) - v(outn)
-  let second_input = v(xdut.x1p) - v(xdut.x1n)
+  let second_input = v(x1p) - v(x1n)
   wrdata response_{$range}.txt output second_input
   alter vrange dc = 0
 end
 
-* noise in the high range, referred to vinp alone as in the noise bench
+* noise in the high range, referred to vinp alone as in the noise bench, under SPARSE, because KLU
+* refuses a noise analysis
 alter vrange dc = @VDD@
 alter vinp acmag = 1
 alter vinn acmag = 0
+option sparse
 noise v(outp,outn) vinp dec 20 1 5k 1
 set totals = $curplot
 setplot previous

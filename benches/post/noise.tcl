@@ -1,10 +1,15 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
+# The drawn core's extraction numbers its devices afresh, so there the bias and the input stage are
+# one block, core, and its pseudo-resistors' shot noise counts as gate shot and channel noise.
 set blocks {
-    xdut.xcore.xbias bias
-    xdut.xcore.xinput input
-    xdut.xgain2 gain2
-    xdut.xbuffer buffer
+    xcore.xbias bias
+    xcore.xinput input
+    xcore core
+    xgain2 gain2
+    xbuffer buffer
+    xwellp wells
+    xwelln wells
     xrange_high logic
     xrange_low logic
     xsettle logic

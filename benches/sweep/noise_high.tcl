@@ -347,7 +347,7 @@ proc bias_variant {point} {
 proc cells_text {point} {
     global root
     set text ""
-    foreach cell {sielu_rseg11 sielu_gain2 sielu_buffer} {
+    foreach cell {sielu_rseg11 sielu_core sielu_gain2 sielu_buffer} {
         append text [read_text [file join $root spice $cell.spice]] \n
     }
     append text [bias_variant $point] \n [input_variant $point] \n
@@ -442,7 +442,7 @@ proc device_split {raw} {
         dict set sums $group 0.0
     }
     foreach name $names values $columns {
-        if {![regexp {^onoise_n\.xdut\.xcore\.xinput\.([^.]+)\.nsg13_lv_pmos_(\w+)$} $name -> device term]} continue
+        if {![regexp {^onoise_n\.xcore\.xinput\.([^.]+)\.nsg13_lv_pmos_(\w+)$} $name -> device term]} continue
         set kind [expr {$term in {flicker 1overf} ? "flicker" : ($term in {igs igd igb} ? "gate" : "other")}]
         foreach {group rule} $groups {
             lassign $rule pattern wanted

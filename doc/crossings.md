@@ -21,3 +21,13 @@ Schematic of every block, with the 3 um by 60 um pseudo-resistors and the drawn 
 | fast_mos_slow_passives | 40.36 dB | 28.31 dB | 8.17 kHz | 8.77 UT | 284 mV | 0.05 % | 6.78 Hz | 45.9 us | 2.57 UT |
 
 The start-up figure is the worst of the three starts (100 us ramp, 10 ms ramp counted from its end, release from the dead state). No block stopped working and no case was added to the rows. The drawn core's own bench, core_startup, runs in its own configuration at its three corners and is not part of this run.
+
+## Distortion at fast_low_supply
+
+The signal devices have their smallest margin at fast_low_supply, and CI runs the fast corner at 1.3 V only, so `make crossings` also runs the distortion bench there. The bench sizes its input twice, from the gain at 1 mV and then from the fundamental at full swing over the measured window, so the output's fundamental is 300 mVpp here as at the CI corners.
+
+| Corner | Fundamental | THD | Half input | Input times 1.5 | Analysis CPU |
+|---|---|---|---|---|---|
+| fast_low_supply | 0.3000 Vpp | 0.404 % | 0.094 % at 0.1515 Vpp | 0.975 % at 0.4426 Vpp | 30.4 s |
+
+The specification's 1 % is met. The figures come from `signoff sim benches/crossings/crossings.toml thd --corner fast_low_supply --at vdd=1.1 --at temp=85`, the command that the crossings target runs for this bench (here with an output folder of its own), on 2026-12-26, with the drawn core's extraction (each transistor's fingers merged), the gates' well junctions and the other blocks' schematics. The ac and startup benches were not run again with it. A 200 ms record of the same deck at this point settles to 0.392 % to 0.396 % (failure note on the distortion read through the high-pass transient).
