@@ -252,7 +252,7 @@ After the control logic, the model and the drawn core had landed, the design was
    * - 26
      - Every operating point of the extraction took about 50 s under SPARSE, and one core_ac point 14.5 minutes, so the channel could not run on it inside CI.
      - blocks finding 25 within the CI time
-     - KLU for operating points, searches, ac and transients (benches/lib/solver.sp) and SPARSE for the noise analyses: 0.84 s against 35.3 s for one operating point. The transient also missed its CPU row on Magic's netlist (491 s), so the channel simulates the project's own extraction, Magic's netlist with each transistor's fingers joined (layout/merge_fingers.tcl), with all of Magic's capacitance: 180 s to 230 s a corner.
+     - KLU for operating points, searches, ac and transients (benches/lib/solver.sp) and SPARSE for the noise analyses: 0.84 s against 35.3 s for one operating point. The transient also missed its CPU row on Magic's netlist (491 s), so the channel simulates the project's own extraction, Magic's netlist with each transistor's fingers joined (layout/merge_fingers.tcl), with all of Magic's capacitance: 163 s to 168 s a corner in the clean-clone run.
      - doc/failures, note on the extraction's CPU time (KLU against SPARSE throughout at one point of the ac and noise benches); own row tran_cpu; CI time
    * - 27
      - The high-pass corner, set by the gates' tunnelling current through the pseudo-resistors, takes the gain at 1 Hz 5.6 dB down at tt, 27 C and 20 dB down at fast, 85 C (extracted core), while the gain rows are read at 300 Hz.

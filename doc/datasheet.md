@@ -49,24 +49,30 @@ The sign-off corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and
 
 ## Electrical characteristics
 
-The figures below come from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone on 2026-12-26. The analog rows simulate the schematic of every block, with estimated wire loads and the drawn core's extracted gate loads; the extracted core itself is signed off in its own configuration (see Layout). Each cell gives the least and the greatest value over the supplies, temperatures and mismatch samples of the row at that corner. doc/results_by_corner.md, generated from the same run, lists every row of the configuration.
+The figures below come from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone of commit 8911c84 on 2026-12-26. The analog rows simulate the drawn core (bias and input stage) from its extraction, with the pseudo-resistors' well junctions added, and the second stage, the followers and the kit's logic cells from their schematics with estimated wire loads (netlist: extracted core). signoff's own table names such a run "schematic" because some of its blocks are. Each cell gives the least and the greatest value over the supplies, temperatures and mismatch samples of the row at that corner. doc/results_by_corner.md, generated from the same run, lists every row of the configuration.
 
 | Parameter | Limit | tt | slow | fast | Netlist | State |
 |---|---|---|---|---|---|---|
-| Gain, high range, 300 Hz | 39 to 41 dB | 40.18 to 40.35 | 40.07 to 40.38 | 40.12 to 40.29 | schematic | met |
-| Gain, low range, 300 Hz | 27 to 29 dB | 28.15 to 28.30 | 28.19 to 28.34 | 28.08 to 28.24 | schematic | met |
-| Input noise, 1 Hz to 5 kHz, high range | at most 5 uVrms | 11.15 to 13.87 | 7.43 to 8.88 | 19.43 to 26.06 | schematic | missed, out of reach |
-| Upper -3 dB frequency, high range | at least 5 kHz | 9760 to 9892 Hz | 8077 to 8195 Hz | 12080 to 12191 Hz | schematic | met |
-| High-pass corner, high range (stretch at 85 C: at most 1 Hz) | | 4.23 Hz at 85 C | 1.08 Hz at 85 C | 17.4 Hz at 85 C | schematic | stretch missed |
-| THD, 300 mVpp output, 100 Hz, low range | at most 1 % | 0.38 to 0.64 | 0.31 to 0.62 | 0.78 to 0.91 | schematic | met |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 70 dB | 73.27 | | | schematic | met |
-| Power, 1.2 V, 27 C | at most 50 uW | 12.98 uW | | | schematic | met |
-| Gain error of the whole channel in transient, both ranges | at most 1 dB | 0.17 | 0.16 | 0.11 | schematic, logic as RTL | met |
-| Bias start-up, to 2 % of final current | at most 200 us | 0 to 86.7 | 0 to 103.3 | 0 to 71.6 | schematic | met |
-| Model gain against the transistors | at most 0.3 dB | 0.0001 | 0.0003 | 0.0005 | model against schematic | met |
-| Output recovery after a settle, within 5 mV, 10 samples | at most 4 s (own row) | 0.41 to 7.98 s | | | schematic | missed |
+| Gain, high range, 300 Hz | 39 to 41 dB | 40.04 to 40.28 | 39.86 to 40.31 | 40.04 to 40.23 | extracted core | met |
+| Gain, low range, 300 Hz | 27 to 29 dB | 28.00 to 28.25 | 27.98 to 28.29 | 27.99 to 28.18 | extracted core | met |
+| Input noise, 1 Hz to 5 kHz, high range | at most 5 uVrms | 9.71 to 15.07 | 6.76 to 13.57 | 16.33 to 22.66 | extracted core | missed, out of reach |
+| Upper -3 dB frequency, high range | at least 5 kHz | 9757 to 9889 Hz | 8076 to 8193 Hz | 12050 to 12183 Hz | extracted core | met |
+| High-pass corner, high range, -20 C | | 1.31 to 1.32 Hz | 0.39 to 0.40 Hz | 4.31 to 4.33 Hz | extracted core | |
+| High-pass corner, high range, 27 C | | 1.61 to 1.62 Hz | 0.44 to 0.45 Hz | 6.14 to 6.15 Hz | extracted core | |
+| High-pass corner, high range, 85 C (stretch: at most 1 Hz) | | 2.88 Hz | 1.77 Hz | 10.3 to 10.4 Hz | extracted core | stretch missed |
+| Gain at 1 Hz against 300 Hz, 27 C | | -5.57 to -5.55 dB | -0.79 to -0.76 dB | -15.85 to -15.84 dB | extracted core | |
+| THD, 300 mVpp output, 100 Hz, low range | at most 1 % | 0.34 to 0.65 | 0.32 to 0.67 | 0.38 to 0.63 | extracted core | met |
+| CMRR at 50 Hz, worst of 30 mismatch samples, less the hold's error | at least 70 dB | 73.04 | | | extracted core | met |
+| Power, 1.2 V, 27 C | at most 50 uW | 12.98 uW | | | extracted core | met |
+| Gain error of the whole channel in transient, both ranges | at most 1 dB | 0.15 | 0.16 | 0.09 | extracted core, logic as RTL | met |
+| Bias start-up, to 2 % of final current | at most 200 us | 0 to 87.9 | 0 to 104.9 | 0 to 72.7 | extracted core | met |
+| Model gain against the transistors | at most 0.3 dB | 0.0002 | 0.0004 | 0.0002 | model against extracted core | met |
+| Output recovery after a settle, within 5 mV, 10 samples | at most 4 s (own row) | 0.63 to 3.50 s | | | extracted core | met |
+| Input pair above saturation, both ranges | at least 2 UT (own row) | 1.92 at 85 C | 1.76 at 85 C | 2.16 at 85 C | extracted core | missed at 85 C |
 
-The noise row is out of reach inside the MIM budget: three recorded attempts (doc/attempts/noise_high) reach at best 16.6 uVrms at fast, 85 C, because the input gates' tunnelling current and the pair's flicker noise alone add to at least 13 uVrms with the largest Cin that MIM.gR admits. ngspice's integrated figure is also 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the noise figures in this table are that much low. The recovery after a settle is open too (see Limitations).
+The high-pass corner and the gain at 0.5 Hz, 1 Hz and 10 Hz at every supply, corner and temperature are in doc/band_by_corner.md, generated from the same run. The corner is set by the net current into each input gate through the pseudo-resistors, so it rises with temperature and from slow to fast, and a 1 Hz component of an ECG is up to 20 dB down at fast, 85 C.
+
+The noise row is out of reach inside the MIM budget: three recorded attempts (doc/attempts/noise_high) reach at best 16.6 uVrms at fast, 85 C, because the input gates' tunnelling current and the pair's flicker noise alone add to at least 13 uVrms with the largest Cin that MIM.gR admits. ngspice's integrated figure is also 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the noise figures in this table are that much low. The input pair's margin above saturation at 85 C is open too (see Limitations).
 
 ## Control logic
 
@@ -118,26 +124,26 @@ The input noise is white plus 1/f from a seeded generator, and a 1/f^2 part (the
 | NOISE_WHITE, NOISE_FLICKER, NOISE_SHOT | weighted fit of the .noise input-referred density to Sw + Sf/f + Sr/f^2 | 1.436e-15 V2/Hz, 2.587e-12 V2, 1.283e-10 V2 Hz |
 | NOISE_SEED, RELEASE_STEP, STEP_S | set by the user | 1, 0 V, 1 us |
 
-The defaults are the figures of the model bench at tt, the same as in the run above. The model bench (benches/model/model.tcl, the bench `model` of signoff/sielu.toml) runs at each corner in the same sign-off run: it simulates the amplifier's schematic at the settled gates (ac of both ranges and .noise of the high range, one deck), extracts the parameters with Tcl, runs the model in Icarus with a 10 uV, 300 Hz tone in each range and a stepped sweep of the high range, and compares the model's gain with the transistors'. Its figures in that run:
+The defaults are the figures of the model bench at tt on the schematic of every block (`signoff run` of 2026-12-26 before the core moved to its extraction). On the extracted core the same bench gives at tt GAIN_HIGH 102.83 and GAIN_LOW 25.710 V/V, FHP_HZ 1.616 Hz, FPOLE2_HIGH_HZ 367 kHz, FPOLE2_LOW_HZ 167 kHz and NOISE_SHOT 8.98e-11 V2 Hz, with the other parameters within 1 % of the defaults (model_parameters.txt of the run above). The model bench (benches/model/model.tcl, the bench `model` of signoff/sielu.toml) runs at each corner in the same sign-off run: it simulates the amplifier, with the drawn core from its extraction, at the settled gates (ac of both ranges and .noise of the high range, one deck), extracts the parameters with Tcl, runs the model in Icarus with a 10 uV, 300 Hz tone in each range and a stepped sweep of the high range, and compares the model's gain with the transistors'. Its figures in that run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| model gain, high range, dB (model) | 40.243 | 40.072 | 40.288 |
-| transistors' gain, high range, dB (schematic) | 40.243 | 40.072 | 40.288 |
-| model gain, low range, dB (model) | 28.204 | 28.190 | 28.238 |
-| model gain error, worse range, dB | 0.0001 | 0.0003 | 0.0005 |
-| model upper -3 dB frequency, Hz (model) | 9850 | 8204 | 12102 |
-| high-pass corner FHP_HZ, Hz (from the schematic) | 2.266 | 0.616 | 17.36 |
-| noise fit, 1 Hz to 5 kHz, uVrms (model parameters) | 12.55 | 7.51 | 26.76 |
-| transistors' .noise, 1 Hz to 5 kHz, uVrms (schematic) | 12.26 | 7.43 | 26.06 |
+| model gain, high range, dB (model) | 40.238 | 40.241 | 40.190 |
+| transistors' gain, high range, dB (extracted core) | 40.238 | 40.241 | 40.190 |
+| model gain, low range, dB (model) | 28.198 | 28.199 | 28.139 |
+| model gain error, worse range, dB | 0.0002 | 0.0004 | 0.0002 |
+| model upper -3 dB frequency, Hz (model) | 9846 | 8200 | 12070 |
+| high-pass corner FHP_HZ, Hz (from the extracted core) | 1.616 | 0.389 | 10.33 |
+| noise fit, 1 Hz to 5 kHz, uVrms (model parameters) | 10.92 | 6.83 | 23.53 |
+| transistors' .noise, 1 Hz to 5 kHz, uVrms (extracted core) | 10.71 | 6.76 | 22.66 |
 
 The model bench compares only the gain and the upper corner with rows. A wrong high-pass corner or noise fit in the model would fail none, so both are printed beside the transistors' figures. The planted circuit fault (the range switches wired to each other's taps) takes the model's high-range gain to 28.20 dB at tt, which the own row on the model's gain catches.
 
-The model does not carry the circuit's recovery after a settle, which is set by the gates' climb from VCMI to their own DC level through the pseudo-resistors and takes seconds (see Limitations), nor CMRR, offset, the low range's own noise (it uses the high range's input-referred density in both ranges) or the second pair's distortion near saturation at the fast corner. Records too long for CI run on the model by `make model-noise` and `make model-linearity`, and their results, misses included, are in doc/model_records.md. At 300 mVpp in the low range the model reads 0.41 % THD at tt and 0.61 % at slow, close to the transistors, but 0.27 % at fast against 0.78 % to 0.91 % from the transistors, so the model must not be used for the distortion limit at the fast corner.
+The model does not carry the circuit's recovery after a settle, which is set by the gates' climb from VCMI to their own DC level through the pseudo-resistors and takes seconds (see Limitations), nor CMRR, offset, the low range's own noise (it uses the high range's input-referred density in both ranges) or the second pair's distortion near saturation at the fast corner. Records too long for CI run on the model by `make model-noise` and `make model-linearity`, and their results, misses included, are in doc/model_records.md. At 300 mVpp in the low range the model reads 0.41 % THD at tt, 0.61 % at slow and 0.27 % at fast (records on the schematic's parameters), against 0.34 % to 0.65 %, 0.32 % to 0.67 % and 0.38 % to 0.63 % from the transistors with the distortion bench's window clear of the high-pass transient. The model has no term for the second pair's approach to saturation, so it reads low at fast.
 
 ## Layout
 
-Only sielu_core (the bias and the input stage) is drawn, by one Magic script from the kit's device generators (layout/sielu_core.tcl): a common-centroid input pair with dummies, the bias pair's unit devices centred among the K-ratioed ones, one interdigitated rppd array for R, RD, the tap ladder and the VCMI resistor with dummies at both ends, and the Cin cells on both sides. The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. From `signoff run signoff/sielu_core.toml` in the same `.ci/run`:
+Only sielu_core (the bias and the input stage) is drawn, by one Magic script from the kit's device generators (layout/sielu_core.tcl): a common-centroid input pair with dummies, the bias pair's unit devices centred among the K-ratioed ones, one interdigitated rppd array for R, RD, the tap ladder and the VCMI resistor with dummies at both ends, and the Cin cells on both sides. The drawn core has no DRC error in the kit's deck and matches its schematic in LVS. From `signoff run signoff/sielu_core.toml` in the same `.ci/run`, on Magic's extraction:
 
 | Figure | Value | Netlist |
 |---|---|---|
@@ -147,9 +153,11 @@ Only sielu_core (the bias and the input stage) is drawn, by one Magic script fro
 | wiring capacitance added by extraction (sum of the extracted netlist's capacitors) | 7.06 pF | extracted |
 | first-stage gain, high range (own row, 19.40 to 20.00 dB) | 19.67 dB, against 19.70 dB on the schematic | extracted |
 | first-stage gain, low range (own row, 7.36 to 7.96 dB) | 7.63 dB, against 7.66 dB on the schematic | extracted |
-| bias start-up, both temperature ends (at most 200 us) | 0 to 87.8 us (tt), 0 to 105.1 us (slow), 0 to 72.2 us (fast) | extracted |
+| bias start-up, both temperature ends (at most 200 us) | 0 to 87.9 us (tt), 0 to 105.1 us (slow), 0 to 72.2 us (fast) | extracted |
 
-The channel benches simulate the core's schematic, because signoff maps probes onto an extracted cell only where its instance begins the path, and the core sits inside sielu_amplifier. The extracted first-stage gain within 0.3 dB of the schematic's stands in for the channel rows on the extracted core.
+Every channel bench simulates the core from its extraction: Magic's netlist with the fingers of each transistor joined into one device (layout/merge_fingers.tcl), which keeps all of Magic's capacitance and halves the CPU time of the transients. The extraction's gate current is about 30 % below the schematic's, because the kit lengthens a schematic device's gate overlap (pre_layout=1) and with it the overlap's tunnelling current, so the high-pass corner, the gates' shot noise and the settle recovery are lower on the extraction.
+
+Each pseudo-resistor's n-well sits on its input gate. Its junction to the substrate (1271 um2 and 539 um of edge a gate) is added to the channel benches from the kit's diode ddnwpsub, because neither the MOS model nor the extraction holds it. At 85 C it draws about 43 pA a gate, more than the tunnelling current at tt and slow, and pulls the gates below VCMI.
 
 The channel holds 32 cmim cells of 64.5 um for Cin (133,128 um2) and two of 63 um for Cbw (7,938 um2), 141,066 um2 of MIM in all. The kit's rule MIM.gR allows 174,800 um2 of MIM on a whole chip, so one channel uses 81 % of it and a die can hold one channel. More channels on a die need their own allocation of MIM.
 
@@ -157,11 +165,11 @@ The channel holds 32 cmim cells of 64.5 um for Cin (133,128 um2) and two of 63 u
 
 ## Limitations
 
-- Input noise: 7.4 uVrms to 26.1 uVrms against the 5 uVrms limit, out of reach inside the MIM budget by three recorded attempts (doc/attempts/noise_high).
-- Recovery after a settle: the settle ties the gates to VCMI, not to their own DC level, and after a release they climb back through the pseudo-resistors for seconds. Over ten mismatch samples at tt, eight come within 5 mV of their final output in 0.41 s to 2.86 s, and two still move by 12.8 mV and 14.0 mV over the last 2 s of the 8 s record. A settle to the gates' own level (a buffered replica) is not built. The model's recovery (a step of RELEASE_STEP decaying with the high-pass time constant) is much faster than the circuit's.
-- High-pass corner: 17.4 Hz at fast, 85 C, against the stretch goal of 1 Hz, because the gates' tunnelling current sets it.
-- Extracted core in the channel: the channel rows are judged on the core's schematic (see Layout).
-- The model's distortion at the fast corner is about a third of the circuit's, and the model uses the high range's input noise in the low range too.
+- Input noise: 6.8 uVrms to 22.7 uVrms against the 5 uVrms limit, out of reach inside the MIM budget by three recorded attempts (doc/attempts/noise_high).
+- Recovery after a settle: the settle ties the gates to VCMI, not to their own DC level, and after a release they climb back through the pseudo-resistors for seconds. On the extracted core all ten mismatch samples at tt come within 5 mV of their final output in 0.63 s to 3.50 s, against the own row's 4 s. A settle to the gates' own level (a buffered replica) is not built. The model's recovery (a step of RELEASE_STEP decaying with the high-pass time constant) is much faster than the circuit's.
+- High-pass corner: 10.4 Hz at fast, 85 C, against the stretch goal of 1 Hz, because the net current into the gates sets it.
+- Input pair at 85 C: the pseudo-resistors' well junctions pull the gates below VCMI at tt and slow, 85 C, and the input pair then stands 1.92 UT (tt) and 1.76 UT (slow) above saturation, under the own row's 2 UT. Their mismatch sets the output offset at 85 C (hundreds of millivolts at tt, 85 C with the junction's assumed sigma of 0.135), and at fast, 85 C the cmrr bench's 30 samples read 50.2 dB to 79.2 dB, where no row judges CMRR. The wells must move off the gates.
+- The model's distortion at the fast corner is about two thirds of the circuit's, and the model uses the high range's input noise in the low range too.
 - The kit's recommended MIM total admits one channel a die (see Layout).
 
 Gate-current mismatch is not in the kit's mismatch model. The input gates' tunnelling currents set the gates' DC level, the high-pass corner and the settle recovery, so the mismatch samples (CMRR, the gain of each sample, the settle recovery) understate the spread that silicon will show.
@@ -174,4 +182,4 @@ The plots are made by `make plots` (benches/plots.tcl) from the sign-off run and
 
 ![Input-referred noise density, high range](plots/noise.png)
 
-![THD against output swing, low range: the schematic at three amplitudes and the model's record](plots/thd.png)
+![THD against output swing, low range: the extracted core at three amplitudes and the model's record](plots/thd.png)

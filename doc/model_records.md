@@ -43,6 +43,6 @@ The linearity record drives a 100 Hz tone in the low range at twelve amplitudes,
 | 0.5281 | 1.3344 | 0.5179 | 1.9791 | 0.5280 | 0.8782 |
 | 0.5719 | 1.5761 | 0.5590 | 2.3295 | 0.5732 | 1.0399 |
 
-VSAT_SECOND is 63.0 mV at tt, 52.6 mV at slow and 75.9 mV at fast. At 300 mVpp the model reads 0.41 % at tt and 0.61 % at slow, against 0.38 % to 0.64 % and 0.31 % to 0.62 % from the transistors (thd bench, schematic, signoff run in .ci/run of 2026-12-25, both temperature ends of each corner). At fast the model reads 0.27 % against 0.78 % to 0.91 % from the transistors. This is a miss of the model, not of the circuit: at ff, 85 C the second pair's drains come within a few UT of saturation, and that distortion has no term in the model. A linearity record at the fast corner therefore understates THD by about a factor of three, and the model must not be used for the THD limit there.
+VSAT_SECOND is 63.0 mV at tt, 52.6 mV at slow and 75.9 mV at fast. At 300 mVpp the model reads 0.41 % at tt and 0.61 % at slow, against 0.38 % to 0.64 % and 0.31 % to 0.62 % from the transistors (thd bench, schematic, signoff run in .ci/run of 2026-12-25, both temperature ends of each corner). At fast the model reads 0.27 % against 0.78 % to 0.91 % from that run's transistors. Those transistor figures were taken in a window that the high-pass transient of the tone's start still reached, and with the window clear of it the extracted core reads 0.38 % to 0.63 % at fast (signoff run in .ci/run of 2026-12-26, commit 8911c84; doc/failures, note on the distortion read through the high-pass transient). The model has no term for the second pair's approach to saturation at ff, 85 C, so it still reads low there, by about a third, and it must not be used for the THD limit at the fast corner.
 
 The fast figures at 50 mVpp read 0.0326 % in a first record, where a 0.0075 % tanh term was expected. The high-pass transient of each amplitude step (17 Hz corner at fast) and a window that lost its last sample to rounding both leaked into the harmonics. The amplitude steps were moved to the phase where the voltage on Cin is zero, and THD is now taken from the DFT of exactly eight periods of samples.

@@ -20,7 +20,7 @@ A second cost showed in the transients. Magic gives every finger of a multi-fing
 ## Fix
 
 - benches/lib/solver.sp sets `.options klu` and is included by every fixture and by the core's own benches. The noise bench and the model bench switch back with `option sparse` in their control blocks just before the noise analysis, because ngspice 45 refuses a noise analysis under KLU.
-- The channel simulates the project's own extraction (`extracted` in signoff/sielu.toml): Magic's netlist, written by `signoff extract`, with the fingers of each transistor joined into one device of ng fingers by layout/merge_fingers.tcl. Every capacitor, resistor and net is kept (7.064 pF in 4,307 capacitors in both), and the fingers' junction areas and perimeters are summed on the nets they touch. The kit's mismatch model draws threshold and mobility once for each device with a sigma that falls with the square root of its area, so one device of 20 fingers has the spread of 20 separate fingers averaged. Only the width's own random term, which is absolute, is drawn once for the whole device instead of once for each finger, and it is negligible at these widths. The tran bench then took 230 s at tt.
+- The channel simulates the project's own extraction (`extracted` in signoff/sielu.toml): Magic's netlist, written by `signoff extract`, with the fingers of each transistor joined into one device of ng fingers by layout/merge_fingers.tcl. Every capacitor, resistor and net is kept (7.064 pF in 4,307 capacitors in both), and the fingers' junction areas and perimeters are summed on the nets they touch. The kit's mismatch model draws threshold and mobility once for each device with a sigma that falls with the square root of its area, so one device of 20 fingers has the spread of 20 separate fingers averaged. Only the width's own random term, which is absolute, is drawn once for the whole device instead of once for each finger, and it is negligible at these widths. The tran bench then took 230 s at tt in that run, and 163 s to 168 s a corner in the clean-clone CI run of commit 8911c84.
 - signoff/sielu_core.toml keeps Magic's netlist, which its two benches simulate fast enough under KLU (core_ac: 32 s at tt instead of 14.5 minutes).
 
 ## Check against SPARSE
