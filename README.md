@@ -82,13 +82,13 @@ The crossing corners (slow and cold, fast and hot at low supply, and the passive
 
 ## The drawn core in the channel
 
-Every channel bench instantiates sielu_core, sielu_gain2 and sielu_buffer at the top of its deck (benches/lib/amplifier.sp, and benches/lib/channel.sp with the logic) with the connections and wire loads of sielu_amplifier and sielu_channel, so that signoff maps each probe of the core's inner nets, such as v(xcore.xinput.gp), onto the extraction. tests/fixtures.test compares both fixtures with those subcircuits and fails on any difference.
+Every channel bench instantiates sielu_core, sielu_gain2 and sielu_buffer at the top of its deck (benches/lib/amplifier.sp, and benches/lib/channel.sp with the logic) with the connections and wire loads of sielu_amplifier and sielu_channel, so that signoff maps each probe of the core's inner nets, such as v(xcore.xinput.gp), onto the extraction. tests/fixtures.test compares both fixtures with those subcircuits and fails where one of their instances, connections or wire loads is missing or differs, or where a fixture adds an instance of a block of its own.
 
 The channel simulates the project's own extraction of the core rather than Magic's netlist as `signoff extract` writes it. layout/merge_fingers.tcl joins the fingers of each multi-finger transistor back into one device of ng fingers and keeps every capacitor, resistor and net, so the wiring capacitance is Magic's (7.064 pF in 4,307 capacitors in both, printed by the script at each build). With one instance a finger the channel transient took 491 s of CPU at tt, past its own row of 300 s, and with the fingers joined 163 s to 168 s a corner in the run above. The benches run under KLU (benches/lib/solver.sp), because SPARSE took 35 s for one operating point of the extraction where KLU takes 0.84 s, and switch back to SPARSE for the noise analysis, which KLU refuses. signoff/sielu_core.toml keeps Magic's netlist. The note on the extraction's CPU time in doc/failures gives these runs and a check against SPARSE throughout.
 
 signoff's table marks every channel row "on the schematic", and its values.csv names the netlist "schematic", because it calls a bench's netlist a schematic wherever any block in it is one, and sielu_gain2, sielu_buffer and the kit's logic cells are. Each run's cells.spice holds sielu_core "extracted by the project". The tables here name that netlist "extracted core".
 
-The extraction's gate current is about 30 % below the schematic's. A schematic device takes the kit's pre_layout=1, which lengthens its gate overlap to stand for layout capacitance and raises the overlap's tunnelling current with it, while the extraction sets pre_layout=0. The high-pass corner, the gates' shot noise and the settle recovery follow that current.
+The extraction's gate current is about 30 % below the schematic's. A schematic device takes the kit's pre_layout=1, which lengthens its gate overlap to stand for layout capacitance and raises the overlap's tunnelling current with it, while the extraction sets pre_layout=0. The high-pass corner and the gates' shot noise follow that current.
 
 Each pseudo-resistor's n-well sits on its input gate, and the well's junction to the substrate is in neither the MOS model nor the extraction. benches/lib/wells.sp adds the kit's diode ddnwpsub at the drawn wells' 1271 um2 and 539 um a gate to every channel bench, with a lognormal mismatch of sigma 0.135 a gate. At 85 C it draws about 43 pA a gate, more than the tunnelling current brings in at tt and slow, so the gates settle below VCMI and the input pair falls under the signal_saturation row, which stays open. The note on the pseudo-resistor wells in doc/failures gives the runs with and without the junction, which call for moving the wells off the gates.
 
@@ -98,7 +98,7 @@ The input gates float on Cin and are held only by the pseudo-resistors and by pi
 
 The startup bench starts the bias three times: from a 100 us supply ramp, from a 10 ms ramp (settling counted from its end), and from the dead state at full supply, where the multiplier's pmos gates are held at the supply for the operating point and released. The multiplier leaves its zero-current state by itself on every ramp, so only the last start shows the start-up circuit at work, and the planted fault with the injector disabled fails the startup row there.
 
-The settle bench releases SETTLE 20 ms after power-up and measures the time until the differential output stays within 5 mV of its final level, over ten mismatch samples at tt. The gates climb from VCMI to their own DC level through the pseudo-resistors, which takes seconds. On the extracted core, whose gate current is lower than the schematic's, every one of the ten samples recovers within 3.50 s (0.63 s to 3.50 s).
+The settle bench releases SETTLE 20 ms after power-up and measures the time until the differential output stays within 5 mV of its final level, over ten mismatch samples at tt. The gates climb from VCMI to their own DC level through the pseudo-resistors, which takes seconds. On the extracted core with the well junctions every one of the ten samples recovers within 3.50 s (0.63 s to 3.50 s), where the schematic left two samples still moving after 8 s. Which of the changes brought that about (the lower gate current, the junctions, other mismatch draws) was not isolated.
 
 ## Control logic and model
 

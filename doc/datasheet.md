@@ -155,7 +155,7 @@ Only sielu_core (the bias and the input stage) is drawn, by one Magic script fro
 | first-stage gain, low range (own row, 7.36 to 7.96 dB) | 7.63 dB, against 7.66 dB on the schematic | extracted |
 | bias start-up, both temperature ends (at most 200 us) | 0 to 87.9 us (tt), 0 to 105.1 us (slow), 0 to 72.2 us (fast) | extracted |
 
-Every channel bench simulates the core from its extraction: Magic's netlist with the fingers of each transistor joined into one device (layout/merge_fingers.tcl), which keeps all of Magic's capacitance and halves the CPU time of the transients. The extraction's gate current is about 30 % below the schematic's, because the kit lengthens a schematic device's gate overlap (pre_layout=1) and with it the overlap's tunnelling current, so the high-pass corner, the gates' shot noise and the settle recovery are lower on the extraction.
+Every channel bench simulates the core from its extraction: Magic's netlist with the fingers of each transistor joined into one device (layout/merge_fingers.tcl), which keeps all of Magic's capacitance and halves the CPU time of the transients. The extraction's gate current is about 30 % below the schematic's, because the kit lengthens a schematic device's gate overlap (pre_layout=1) and with it the overlap's tunnelling current, so the high-pass corner and the gates' shot noise are lower on the extraction.
 
 Each pseudo-resistor's n-well sits on its input gate. Its junction to the substrate (1271 um2 and 539 um of edge a gate) is added to the channel benches from the kit's diode ddnwpsub, because neither the MOS model nor the extraction holds it. At 85 C it draws about 43 pA a gate, more than the tunnelling current at tt and slow, and pulls the gates below VCMI.
 
