@@ -490,21 +490,21 @@ test cmrr-bound-nothing {no leak and no bound fails} -body {
     measure::cmrr_bound_db {0 0} 0.0
 } -returnCodes error -match glob -result {*no common-mode gain*}
 
-# printed figures
-test printed-last {the last line of a name counts} -body {
-    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_level_error_p_mv
+# figures of a run log
+test figures-known {a figure among foreign lines is read} -body {
+    measure::require [measure::read_figures [file join $cases cmrr_log.txt]] cmrr_level_error_p_mv
 } -result 0.0958075
 
-test printed-other {a name that only ends like another is not taken} -body {
-    measure::printed [viewFile [file join $cases cmrr_log.txt]] hold_pct
+test figures-other {a name that only ends like another is not taken} -body {
+    measure::require [measure::read_figures [file join $cases cmrr_log.txt]] hold_pct
 } -result 1.61862
 
-test printed-missing {a figure the run did not print fails} -body {
-    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_shift_mv
-} -returnCodes error -match glob -result {*printed no cmrr_shift_mv*}
+test figures-missing {a figure the run did not print fails} -body {
+    measure::require [measure::read_figures [file join $cases cmrr_log.txt]] cmrr_shift_mv
+} -returnCodes error -match glob -result {*cmrr_shift_mv is missing*}
 
-test printed-garbled {a figure printed as nan fails} -body {
-    measure::printed [viewFile [file join $cases cmrr_log.txt]] cmrr_level_error_n_mv
+test figures-nan {a figure printed as nan fails} -body {
+    measure::read_figures [file join $cases cmrr_log_nan.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests

@@ -120,19 +120,19 @@ test response-missing {a missing file fails} -body {
 
 # ngspice log
 test figures-read {name = value lines of a log are read and others skipped} -body {
-    model::require [model::read_figures [file join $cases model_log.txt]] {second_ids_high hold_pct}
+    measure::require [measure::read_figures [file join $cases model_log.txt]] {second_ids_high hold_pct}
 } -result {4.957E-07 0.0342}
 
 test figures-missing-name {a figure that the log does not hold fails} -body {
-    model::require [model::read_figures [file join $cases model_log.txt]] {hold_pct noise_total_uvrms}
+    measure::require [measure::read_figures [file join $cases model_log.txt]] {hold_pct noise_total_uvrms}
 } -returnCodes error -match glob -result {*noise_total_uvrms is missing*}
 
 test figures-twice {a figure printed twice with two values fails} -body {
-    model::read_figures [file join $cases model_log_twice.txt]
+    measure::read_figures [file join $cases model_log_twice.txt]
 } -returnCodes error -match glob -result {*second_gm_high is printed twice*}
 
 test figures-missing-file {a missing log fails} -body {
-    model::read_figures [file join $cases no_such_log.txt]
+    measure::read_figures [file join $cases no_such_log.txt]
 } -returnCodes error -match glob -result {*no file*}
 
 test log-failures {error and time-step lines of a log are reported} -body {

@@ -1,12 +1,14 @@
 * sielu channel with its control logic between electrodes and the adc load
 * The blocks of sielu_channel and sielu_amplifier stand at the top of the deck with their
 * connections and wire loads, so that a probe into the drawn core begins at the core's own
-* instance (tests/fixtures.test keeps them the same).
+* instance (tests/fixtures.test compares them).
 .include ctrl_rtl.sp
 
 xcore vdd 0 inp inn sel_high sel_low settle_int x1p x1n vbp vbpc sielu_core
 xgain2 vdd 0 x1p x1n x2p x2n vbp vbpc sielu_gain2
 xbuffer vdd 0 x2p x2n outp outn vbp vbpc sielu_buffer
+
+* core to second stage and bias to the outer tails, wire load estimate as in sielu_amplifier
 cx1p x1p 0 30f
 cx1n x1n 0 30f
 cvbp vbp 0 40f
@@ -15,6 +17,8 @@ cx2p x2p 0 20f
 cx2n x2n 0 20f
 
 xctrl clk rst_n range settle sel_high sel_low settle_int vdd 0 sielu_ctrl
+
+* logic to the range and settle switches, wire load estimate as in sielu_channel
 cselh sel_high 0 15f
 csell sel_low 0 15f
 csettle settle_int 0 15f

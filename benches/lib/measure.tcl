@@ -4,7 +4,7 @@
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
         gain_error_db settle_time since crossings first_edge rises_between overlap_time logic_sequence read_terms read_raw integrate_power noise_split \
-        finite complex_pair ac_value gain_db cmrr_db lowest analysis_seconds
+        finite complex_pair ac_value gain_db cmrr_db lowest analysis_seconds read_figures require
 }
 
 # read a wrdata file into a list of columns
@@ -583,13 +583,7 @@ proc measure::gain_db {gain} {
 
 # differential over common-mode gain in dB, both complex {re im}
 proc measure::cmrr_db {differential common} {
-    lassign [measure::complex_pair $differential] dre dim
-    lassign [measure::complex_pair $common] cre cim
-    set leak [expr {hypot($cre, $cim)}]
-    if {$leak == 0.0} {
-        error "measure: no common-mode gain"
-    }
-    return [expr {20.0 * log10(hypot($dre, $dim) / $leak)}]
+    return [measure::cmrr_bound_db [measure::leak_ratio $differential $common] 0.0]
 }
 
 # name and value of the lowest of a list of names and values
@@ -609,24 +603,39 @@ proc measure::lowest {figures} {
     return $worst
 }
 
-# value of the last line 'name = number' in a run's printed text
-proc measure::printed {text name} {
-    if {![regexp {^\w+$} $name]} {
-        error "measure: $name is no figure name"
+# figures printed as "name = number" in an ngspice log; a name printed twice
+# with different values is an error
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
     }
-    set value {}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp "^\\s*$name = (\\S+)\\s*\$" $line -> found]} {
-            set value $found
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} continue
+        if {![measure::finite $value]} {
+            error "measure: $name = $value in $path is not a number"
         }
+        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+            error "measure: $name is printed twice in $path, as [dict get $figures $name] and $value"
+        }
+        dict set figures $name $value
     }
-    if {$value eq ""} {
-        error "measure: the run printed no $name"
+    return $figures
+}
+
+# values of the named figures, in order, or an error naming the first missing
+proc measure::require {figures names} {
+    set values {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "measure: figure $name is missing"
+        }
+        lappend values [dict get $figures $name]
     }
-    if {![measure::finite $value]} {
-        error "measure: $name is $value, not a number"
-    }
-    return $value
+    return $values
 }
 
 # common-mode over differential gain {re im}, the leak referred to the input

@@ -4,41 +4,6 @@
 
 namespace eval model {}
 
-# figures printed as "name = number" in an ngspice log; a name printed twice
-# with different values is an error
-proc model::read_figures {path} {
-    if {![file readable $path]} {
-        error "model: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} continue
-        if {![measure::finite $value]} {
-            error "model: $name = $value in $path is not a number"
-        }
-        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-            error "model: $name is printed twice in $path, as [dict get $figures $name] and $value"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-# values of the named figures, in order, or an error naming the first missing
-proc model::require {figures names} {
-    set values {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "model: figure $name is missing"
-        }
-        lappend values [dict get $figures $name]
-    }
-    return $values
-}
-
 # lines of an ngspice log that void its figures
 proc model::log_failures {path} {
     set handle [open $path r]

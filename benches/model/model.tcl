@@ -96,8 +96,8 @@ proc extract {} {
     if {[llength $failures]} {
         error "ngspice reported: [join $failures {; }]"
     }
-    set figures [model::read_figures extract.log]
-    lassign [model::require $figures {hold_pct output_cm_high second_ids_high second_gm_high noise_total_uvrms}] \
+    set figures [measure::read_figures extract.log]
+    lassign [measure::require $figures {hold_pct output_cm_high second_ids_high second_gm_high noise_total_uvrms}] \
         hold_pct output_cm second_ids second_gm noise_total
     if {$second_ids <= 0.0 || $second_gm <= 0.0} {
         error "the second pair's current $second_ids A or gm $second_gm S is not positive"

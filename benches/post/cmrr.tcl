@@ -1,16 +1,11 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
-set path [file join $env(SIGNOFF_DIR) run.log]
-if {![file readable $path]} {
-    error "cmrr: no file $path"
-}
-set log [open $path r]
-set text [read $log]
-close $log
-foreach name {gate_at_vcmi_p_pa gate_at_vcmi_n_pa cmrr_level_error_p_mv cmrr_level_error_n_mv
-        cmrr_shift_mv cmrr_slope_p_pct_mv cmrr_slope_n_pct_mv cmrr_fit_kept_p cmrr_fit_kept_n
-        cmrr_slip_high_uv cmrr_slip_low_uv cmrr_slip_shift_p_uv cmrr_slip_shift_n_uv} {
-    set figure($name) [measure::printed $text $name]
+set names {gate_at_vcmi_p_pa gate_at_vcmi_n_pa cmrr_level_error_p_mv cmrr_level_error_n_mv
+    cmrr_shift_mv cmrr_slope_p_pct_mv cmrr_slope_n_pct_mv cmrr_fit_kept_p cmrr_fit_kept_n
+    cmrr_slip_high_uv cmrr_slip_low_uv cmrr_slip_shift_p_uv cmrr_slip_shift_n_uv}
+set printed [measure::read_figures [file join $env(SIGNOFF_DIR) run.log]]
+foreach name $names value [measure::require $printed $names] {
+    set figure($name) $value
 }
 
 # A gate more than 1 uV off its source marks a transient operating point, which gives no figure,
