@@ -4,17 +4,23 @@
 namespace eval measure {
     namespace export read_columns window harmonic thd_pct signed_gain \
         gain_error_db settle_time since crossings first_edge rises_between overlap_time logic_sequence read_terms read_raw integrate_power noise_split \
-        finite complex_pair ac_value gain_db cmrr_db lowest analysis_seconds read_figures require
+        finite complex_pair ac_value gain_db cmrr_db lowest analysis_seconds read_figures require read_text
 }
 
-# read a wrdata file into a list of columns
-proc measure::read_columns {path {columns {}}} {
+# whole text of a file, or an error naming it
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "measure: no file $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# read a wrdata file into a list of columns
+proc measure::read_columns {path {columns {}}} {
+    set text [measure::read_text $path]
 
     set rows {}
     set width -1
@@ -121,12 +127,7 @@ proc measure::thd_pct {t y f start periods {last 9}} {
 # sum of the analysis times that ngspice's 'rusage time' wrote, one line for
 # each of the expected number of analyses
 proc measure::analysis_seconds {path count} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
 
     set total 0.0
     set found 0
@@ -297,12 +298,7 @@ proc measure::logic_sequence {t sel_high sel_low settle clock reset level} {
 
 # name and value of each line "name = value" that ngspice printed
 proc measure::read_terms {path} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     set terms {}
     set number 0
     foreach line [split $text \n] {
@@ -320,12 +316,7 @@ proc measure::read_terms {path} {
 # vectors of an ngspice ASCII raw file, as a dict of names and columns; names
 # may repeat and may hold spaces, so they stay in file order
 proc measure::read_raw {path} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [measure::read_text $path] \n]
 
     set count ""
     set points ""
@@ -606,12 +597,7 @@ proc measure::lowest {figures} {
 # figures printed as "name = number" in an ngspice log; a name printed twice
 # with different values is an error
 proc measure::read_figures {path} {
-    if {![file readable $path]} {
-        error "measure: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     set figures [dict create]
     foreach line [split $text \n] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line -> name value]} continue
