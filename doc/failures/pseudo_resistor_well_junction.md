@@ -33,7 +33,7 @@ The kit gives ddnwpsub no statistics. Its only diode statistics, the saturation 
 
 The draw is made in the control block of benches/lib/wells.sp from the run's seed, after every draw of the kit's devices, so a sample's transistor mismatch is the same with and without the junction. An agauss in a .param does not serve, because ngspice draws it afresh at every use of the parameter (a throwaway deck with one such .param used by two sources gave two values), although it is drawn anew for each seed and kept across alter and reset. A run without mismatch has a seed as well, so the junctions keep their drawn size wherever the kit's transistors carry no mismatch. A reset restores the drawn size, so a bench that resets must not be run with samples.
 
-The noise split counts the junction's shot noise as other and its series resistance as thermal. Its block is none of the listed ones, so benches/post/noise.tcl books it under electrodes.
+The noise split counts the junction's shot noise as other and its series resistance as thermal. benches/post/noise.tcl books it under a block of its own, wells (noise_wells_uv).
 
 ## Effect at 85 C
 
@@ -54,7 +54,7 @@ Without mismatch, at 1.1 V (ac bench, run folders build/work/wells/m_ac_fast85_*
 
 At tt and slow, 85 C the junction takes more than the tunnelling current brings in, and the gates settle below VCMI. The pair's sources follow them down and its drain-source voltage shrinks, so signal_saturation (at least 2 UT) is missed at every supply of both corners, at 1.92 UT to 1.93 UT at tt and 1.76 UT at slow. With gmin at 1e-15 tt reads 1.98 UT to 2.01 UT and still misses at 1.1 V and 1.3 V, and slow reads 1.77 UT to 1.79 UT. The gain falls by 0.09 dB to 0.24 dB over the three corners and supplies. The high-pass corner follows the net current through the pseudo-resistors, so it falls at fast and tt and doubles at slow, where the stretch row highpass_hot is then missed as well. The other supplies differ from the figures in the table by less than 0.1 UT in margin and 0.18 dB in gain.
 
-The input noise at fast, 85 C, 1.3 V is 22.66 uVrms with the junction and 22.96 uVrms without (noise bench, build/work/wells/m_noise_fast85_*). The junction's terms add up to 9.47 uV, which the split books under electrodes (9.48 uV against 0.45 uV without). The pseudo-resistors now carry 28 pA instead of 73 pA, and the core's thermal and gate shot parts fall from 18.01 uV and 13.41 uV to 16.15 uV and 12.59 uV, which more than makes up for it.
+The input noise at fast, 85 C, 1.3 V is 22.66 uVrms with the junction and 22.96 uVrms without (noise bench, build/work/wells/m_noise_fast85_*). The junction's terms add up to 9.47 uV, which that run's split booked under electrodes (9.48 uV against 0.45 uV without), before the split gave the wells a block of their own. The pseudo-resistors now carry 28 pA instead of 73 pA, and the core's thermal and gate shot parts fall from 18.01 uV and 13.41 uV to 16.15 uV and 12.59 uV, which more than makes up for it.
 
 Eight mismatch samples at each corner, 85 C, `cmrr --samples 8` on the earlier copies (build/work/wells/cmrr_fast85_* at 1.3 V and cmrr_tt85_* at 1.2 V):
 
