@@ -4,6 +4,7 @@
 #   klayout -zz -r layout/sielu_core_kit.py -rd root=. -rd step=png       picture for the documents
 import os
 import sys
+import tempfile
 import pya
 
 build = os.path.join(root, "build")
@@ -13,6 +14,12 @@ if step == "cin":
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path.append(kit)
     sys.path.append(os.path.join(kit, "pycell4klayout-api", "source", "python"))
+
+    # The kit's PCell library writes and deletes modules of fixed names in the temporary folder,
+    # so two builds at once (the planted faults' copies) delete each other's files.
+    private = os.path.join(build, "layout", "tmp")
+    os.makedirs(private, exist_ok=True)
+    tempfile.tempdir = private
     import sg13g2_pycell_lib
 
     layout = pya.Layout()
