@@ -14,7 +14,7 @@ Every analog block is a schematic of kit devices. The bias and input stage (siel
 
 ## Results
 
-The channel's figures come from every analog block with the drawn core (bias and input stage) simulated from its extraction and the second stage, the followers and the kit's logic cells from their schematics with estimated wire loads (netlist "extracted core" below), from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone of commit 8911c84 on 2026-12-26. That `.ci/run` took 1310 s on 8 cores and 126 minutes of CPU. The model's figures come from the real-number model with parameters taken from the same transistors at the same corner in the same run, the logic's from Icarus on the RTL and the routed netlist, and the flow's from the routed layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. doc/results_by_corner.md lists every row by corner, and doc/band_by_corner.md the high-pass corner and the gain at 0.5 Hz, 1 Hz and 10 Hz at every corner and temperature.
+The channel's figures come from every analog block with the drawn core (bias and input stage) simulated from its extraction and the second stage, the followers and the kit's logic cells from their schematics with estimated wire loads (netlist "extracted core" below), from `signoff run signoff/sielu.toml` in `.ci/run` on a clean clone of commit 8911c84 on 2026-12-26. That `.ci/run` took 1310 s on 8 cores and 126 minutes of CPU. The clean-clone run of commit 82b6f0f, after a change of the measurements' file reader and of the core build's temporary folder, gave every figure of signoff's values.csv the same except tran_cpu (169.9 s to 181.6 s), in 1286 s and 126 minutes of CPU. The model's figures come from the real-number model with parameters taken from the same transistors at the same corner in the same run, the logic's from Icarus on the RTL and the routed netlist, and the flow's from the routed layout. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -20 C, resistors and capacitors at wcs) and fast (ff, 1.3 V, 85 C, at bcs), and the rows add the supplies and temperatures given in the specification's table. Each cell gives the least and the greatest value over those points. doc/results_by_corner.md lists every row by corner, and doc/band_by_corner.md the high-pass corner and the gain at 0.5 Hz, 1 Hz and 10 Hz at every corner and temperature.
 
 | Row | Limit | tt | slow | fast | Bench | Netlist | State |
 |---|---|---|---|---|---|---|---|
