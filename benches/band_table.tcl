@@ -62,3 +62,9 @@ foreach corner {tt slow fast} {
         puts "| $corner | $temp C | [join $cells { | }] |"
     }
 }
+
+# gmin note under the table
+puts ""
+puts "At 27 C and below, the only well current in these runs is ngspice's gmin across the junction"
+puts "diodes on the gates, a current that the circuit does not have. It holds the gates lower, so the"
+puts "high-pass corners at slow read low and the losses at 0.5 Hz and 1 Hz there are understated."

@@ -289,3 +289,8 @@ After the control logic, the model and the drawn core had landed, the design was
      - thd_low's figure at fast overstated about twofold
      - The tone rises over half a period from the release as a raised cosine, which leaves a sixth of the step, and the harmonics are taken over two periods from 20 ms of a 40 ms record, checked against 200 ms records at fast, 85 C.
      - distortion bench at every corner; doc/failures, note on the distortion read through the high-pass transient
+   * - 34
+     - ngspice's gmin across the well diodes holds the gates low at 27 C and below, so the high-pass corners at slow read low.
+     - stated figures at slow
+     - Stated beside those figures.
+     - none, the figures were not rerun

@@ -14,3 +14,7 @@ those of the high range against its 300 Hz midband; the low range reads the same
 | fast | -20 C | 4.31 to 4.33 Hz | -18.76 to -18.74 dB | -12.91 to -12.89 dB | -0.74 to -0.73 dB |
 | fast | 27 C | 6.14 to 6.15 Hz | -21.79 to -21.77 dB | -15.85 to -15.84 dB | -1.38 dB |
 | fast | 85 C | 10.3 to 10.4 Hz | -26.30 to -26.28 dB | -20.31 to -20.29 dB | -3.15 to -3.13 dB |
+
+At 27 C and below, the only well current in these runs is ngspice's gmin across the junction
+diodes on the gates, a current that the circuit does not have. It holds the gates lower, so the
+high-pass corners at slow read low and the losses at 0.5 Hz and 1 Hz there are understated.

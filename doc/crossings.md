@@ -20,6 +20,8 @@ The drawn core from its extraction (Magic's netlist with each transistor's finge
 | slow_mos_fast_passives | 40.12 dB | 28.08 dB | 12.10 kHz | 11.8 UT | 157 mV | 0.91 % | 0.60 Hz | 95.0 us | 2.56 UT |
 | fast_mos_slow_passives | 40.34 dB | 28.30 dB | 8.16 kHz | 8.36 UT | 295 mV | 0.15 % | 4.93 Hz | 46.8 us | 2.57 UT |
 
+At 27 C and below, the only well current in these runs is ngspice's gmin across the junction diodes on the gates, a current that the circuit does not have. It holds the gates lower, so the high-pass corners of slow_cold and slow_mos_fast_passives read low.
+
 The start-up figure is the worst of the three starts (100 us ramp, 10 ms ramp counted from its end, release from the dead state). No block stopped working and no case was added to the rows. The smallest signal margin is 2.16 UT at fast_low_supply. The ac runs at fast, 1.1 V, 85 C with and without the well junctions read 2.16 UT and 2.95 UT (note on the pseudo-resistor wells in doc/failures), and the same junctions take the row below 2 UT at tt and slow, 85 C in CI. The drawn core's own bench, core_startup, runs in its own configuration at its three corners and is not part of this run. The same target on 2026-12-25, with the core's schematic and no well junctions, gave the same gains within 0.2 dB and a signal margin of 3.24 UT at fast_low_supply.
 
 ## Distortion at fast_low_supply
