@@ -293,4 +293,4 @@ After the control logic, the model and the drawn core had landed, the design was
      - ngspice's gmin across the well diodes holds the gates low at 27 C and below, so the high-pass corners at slow read low.
      - stated figures at slow
      - Stated beside those figures.
-     - none, the figures were not rerun
+     - ac bench at slow with gmin at 1e-15 on a copy (datasheet)

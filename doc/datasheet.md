@@ -70,7 +70,7 @@ The figures below come from `signoff run signoff/sielu.toml` in `.ci/run` on a c
 | Output recovery after a settle, within 5 mV, 10 samples | at most 4 s (own row) | 0.63 to 3.50 s | | | extracted core | met |
 | Input pair above saturation, both ranges | at least 2 UT (own row) | 1.92 at 85 C | 1.76 at 85 C | 2.16 at 85 C | extracted core | missed at 85 C |
 
-The high-pass corner and the gain at 0.5 Hz, 1 Hz and 10 Hz at every supply, corner and temperature are in doc/band_by_corner.md, generated from the same run. The corner is set by the net current into each input gate through the pseudo-resistors, so it rises with temperature and from slow to fast, and a 1 Hz component of an ECG is up to 20 dB down at fast, 85 C. At 27 C and below, the only well current in these runs is ngspice's gmin across the junction diodes on the gates, a current that the circuit does not have. It holds the gates lower, so the high-pass corners at slow read low and the losses at 0.5 Hz and 1 Hz there are understated.
+The high-pass corner and the gain at 0.5 Hz, 1 Hz and 10 Hz at every supply, corner and temperature are in doc/band_by_corner.md, generated from the same run. The corner is set by the net current into each input gate through the pseudo-resistors, so it rises with temperature and from slow to fast, and a 1 Hz component of an ECG is up to 20 dB down at fast, 85 C. At 27 C and below, the only well current in these runs is ngspice's gmin across the junction diodes on the gates, a current that the circuit does not have. It holds the gates lower, so the high-pass corners at slow read low and the losses at 0.5 Hz and 1 Hz there are understated. The ac bench at slow on a copy of the project that differs only in `.options gmin=1e-15` after the junctions (`signoff sim signoff/sielu.toml ac --corner slow -j 1`, 2026-12-26, after commit 0bd4538, extracted core) holds each gate 11 mV to 15 mV higher at -20 C and 27 C and reads a high-pass corner of 0.49 Hz at -20 C and 0.52 to 0.53 Hz at 27 C, with -1.05 to -1.02 dB at 1 Hz, 27 C. At 85 C it reads 1.71 to 1.72 Hz against the table's 1.77 Hz.
 
 The noise row is out of reach inside the MIM budget: three recorded attempts (doc/attempts/noise_high) reach at best 16.6 uVrms at fast, 85 C, because the input gates' tunnelling current and the pair's flicker noise alone add to at least 13 uVrms with the largest Cin that MIM.gR admits. ngspice's integrated figure is also 2.4 % (tt) to 5.0 % (fast) below a power-law integral of its own spectrum, so the noise figures in this table are that much low. The input pair's margin above saturation at 85 C is open too (see Limitations).
 
